@@ -1,0 +1,18 @@
+allset calibration: loop filter from mid-code on the column's own stage
+.param mode1=0 mode0=1
+.include $ROOT/benches/column_bench.inc
+
+.control
+set num_threads=1
+* keep the default truncation tolerance: XSPICE devices would cut it to 1
+set xtrtol=7
+option method=gear reltol=1e-3
+set wr_singlescale
+set wr_vecnames
+save v(done) v(locked_a) v(tclk_a) v(caldec) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+stop when v(done) > 0.6
+* start from zero: the switched-capacitor nodes have no DC operating point
+tran 1n 130u 0 5n uic
+wrdata cal.dat v(done) v(locked_a) v(tclk_a) v(caldec) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+.endc
+.end

@@ -1,0 +1,23 @@
+allset column: calibration, then 16 conversions along a pixel ramp
+.param mode1=0 mode0=0
+.include $ROOT/benches/column_bench.inc
+
+.control
+set num_threads=1
+* keep the default truncation tolerance: XSPICE devices would cut it to 1
+set xtrtol=7
+option method=gear reltol=1e-3
+set wr_singlescale
+set wr_vecnames
+save v(col) v(dech) v(decl) v(caldec) v(first) v(cds) v(done) v(locked_a) v(tclk_a) v(cal)
++ v(xcol.stb) v(xcol.topan) v(xcol.topap) v(xcol.outp) v(xcol.outn)
++ v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
++ i(vvdd) i(vvcm) i(vvrefp) i(vvrefn) i(vvcalp) i(vvcaln) i(vvpix)
+stop when v(done) > 0.6
+* start from zero: the switched-capacitor nodes have no DC operating point
+tran 1n 130u 0 5n uic
+wrdata column.dat v(col) v(dech) v(decl) v(caldec) v(first) v(cds) v(done) v(locked_a) v(tclk_a) v(cal)
++ v(xcol.stb) v(xcol.topan) v(xcol.topap) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
++ i(vvdd) i(vvcm) i(vvrefp) i(vvrefn) i(vvcalp) i(vvcaln) i(vvpix)
+.endc
+.end

@@ -1,0 +1,139 @@
+// Row timing generator for the column benches
+// Stands in for the chip's timing generator that all columns share.
+// One tick is 10 ns; the bench supplies the tick. Six idle cycles let the column start up.
+module row_timing (
+    input  logic [3:0]  in_vec,
+    output logic [22:0] out_vec
+);
+    localparam int CycleTicks = 34;
+    localparam int RowTicks = 362;
+    localparam int TrialTicks = 238;
+    localparam int FirstCycle = 89;
+    localparam int StartTicks = 204;
+
+    typedef enum logic [1:0] {Start, Trial, Row, Done} slot_t;
+
+    logic tick, locked;
+    logic [1:0] mode;
+    assign tick = in_vec[0];
+    assign locked = in_vec[1];
+    assign mode = in_vec[3:2];
+
+    slot_t slot;
+    int t, trials, after_lock, row;
+
+    // slot sequencing
+    wire trial_end = (slot == Trial) && (t == TrialTicks - 1);
+    wire row_end = (slot == Row) && (t == RowTicks - 1);
+    int after_next;
+    assign after_next = locked ? after_lock + 1 : 0;
+    logic cal_done;
+    assign cal_done = (mode == 2'd1) ? (after_next == 9 || trials == 47)
+                                   : (after_next == 3 || trials == 23);
+
+    always_ff @(posedge tick) begin
+        t <= t + 1;
+        case (slot)
+            Start: if (t == StartTicks - 1) begin
+                slot <= Trial;
+                t <= 0;
+            end
+            Trial: if (trial_end) begin
+                t <= 0;
+                trials <= trials + 1;
+                after_lock <= after_next;
+                if (row != 0)
+                    slot <= Row;
+                else if (cal_done)
+                    slot <= (mode == 2'd1) ? Done : Row;
+            end
+            Row: if (row_end) begin
+                t <= 0;
+                row <= row + 1;
+                if (row == 15)
+                    slot <= Done;
+                else if (row == 7)
+                    slot <= Trial;
+            end
+            default: t <= t;
+        endcase
+    end
+
+    initial begin
+        slot = Start;
+        t = 0;
+        trials = 0;
+        after_lock = 0;
+        row = 0;
+    end
+
+    // cycle position inside the slot
+    logic in_cycle;
+    logic [2:0] cycle;
+    logic [5:0] phase;
+    always_comb begin
+        in_cycle = 1'b0;
+        cycle = '0;
+        phase = '0;
+        if (slot == Trial || slot == Start) begin
+            in_cycle = 1'b1;
+            cycle = 3'(t / CycleTicks);
+            phase = 6'(t % CycleTicks);
+        end else if (slot == Row && t >= FirstCycle) begin
+            in_cycle = 1'b1;
+            cycle = 3'((t - FirstCycle) / CycleTicks);
+            phase = 6'((t - FirstCycle) % CycleTicks);
+        end
+    end
+
+    // row controls
+    logic clk, sela, cds, shr, shs, first, vcs, caz, cstb, cconn, cal;
+    logic usedec, fdl, fdh, tclk, lfrst, txd, done, conv;
+    always_comb begin
+        clk = in_cycle && (phase == 1 || phase == 2);
+        cds = (slot == Row) && (t < FirstCycle);
+        shr = (slot == Row) && (t < 35);
+        shs = (slot == Row) && (t >= 45) && (t < 88);
+        txd = (slot == Row) && (t >= 40);
+        lfrst = (slot == Start) && (t < 5);
+        done = (slot == Done);
+        conv = (slot == Row);
+        cal = (slot == Trial);
+        sela = 1'b0;
+        first = 1'b0;
+        vcs = 1'b0;
+        caz = 1'b0;
+        cstb = 1'b0;
+        cconn = 1'b0;
+        usedec = 1'b0;
+        fdl = 1'b0;
+        fdh = 1'b0;
+        tclk = 1'b0;
+        if (slot == Row) begin
+            if (!in_cycle) begin
+                fdh = 1'b1;
+            end else begin
+                sela = ~cycle[0];
+                first = (cycle == 0);
+                usedec = (cycle != 0);
+            end
+        end else if (slot == Start) begin
+            sela = ~cycle[0];
+            fdl = 1'b1;
+        end else if (slot == Trial) begin
+            sela = ~cycle[0];
+            case (cycle)
+                3'd0: begin vcs = 1'b1; fdl = 1'b1; end
+                3'd1: fdl = 1'b1;
+                3'd2: begin cconn = 1'b1; caz = 1'b1; end
+                3'd3: begin vcs = 1'b1; fdl = 1'b1; end
+                3'd4: fdl = 1'b1;
+                3'd5: begin cconn = 1'b1; cstb = 1'b1; fdl = 1'b1; fdh = 1'b1; end
+                default: begin fdl = 1'b1; tclk = (phase >= 5) && (phase < 15); end
+            endcase
+        end
+    end
+
+    assign out_vec = {clk, sela, cds, shr, shs, first, vcs, caz, cstb, cconn, cal,
+                      usedec, fdl, fdh, tclk, lfrst, txd, done, conv, 4'(row)};
+endmodule

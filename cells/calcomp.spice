@@ -1,0 +1,118 @@
+* Auto-zeroed calibration comparator
+.subckt calcomp inp inn conn az stb en dec vbn vbp vdd vss
+
+* control inverters
+xcin connb conn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; minimum inverter
+xcip connb conn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; same
+xein enb en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; same
+xeip enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; same
+xsin stbb stb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; drives the latch tail and reset
+xsip stbb stb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
+
+* auto-zero phases
+* The clamps of both stages open on azc and the equalisers about 1 ns later on aze, so each clamp
+* charge is shared by both storage nodes of its stage and only the equaliser charge, split evenly, is left.
+xa1n azb az vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; minimum inverter
+xa1p azb az vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; same
+xa2n azc azb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; minimum, drives four small clamps
+xa2p azc azb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; same
+xa3n azd azc vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; long gate for about 0.5 ns of delay
+xa3p azd azc vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; same
+xa4n aze azd vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; same
+xa4p aze azd vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; same
+
+* input switches
+xgpn gp conn inp vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; transmission gate, Ron under 20k at mid-rail
+xgpp gp connb inp vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
+xgnn gn conn inn vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
+xgnp gn connb inn vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
+* The inputs float while conn is low and keep the last OTA level. Held at a fixed level, they
+* moved the storage nodes by the stored input times the gain, and the off clamps leaked at 70 C.
+
+* clamp level for both storage pairs
+* The level sits one weak-inversion NMOS gate voltage above ground, so the NMOS clamps conduct well
+* at ss and the PMOS gates behind the storage capacitors keep their headroom.
+xls lsrc enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; enable
+xlu vlow vbp lsrc vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 1 unit: 200 nA
+xld vlow vlow vss vss sg13_lv_nmos w=0.3u l=8u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; long diode, 0.31 to 0.43 V over the corners
+
+* first stage tails
+xtp tp vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u m=4 ; 4 units: 0.8 uA a side to settle in 130 ns at ss, mismatch is auto-zeroed
+xtn tn vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u m=4 ; same
+xep psp en tp vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; enable, a few mV drop
+xen psn en tn vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
+
+* first stage degenerated pair
+xap dp gp psp vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; weak inversion, 1/gm about 45k
+xan dn gn psn vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; same
+xrs psp psn vss rhigh w=0.5e-6 l=35e-6 ; 105k between the sources: linear at 85 mV stored
+
+* first stage loads with resistive common-mode sensing
+xlp dp lc vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; gate at the resistor centre sets the output common mode
+xln dn lc vdd vdd sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; same
+xrp dp lc vss rhigh w=0.5e-6 l=188e-6 ; 555k a side, gain about 4.4
+xrn dn lc vss rhigh w=0.5e-6 l=188e-6 ; same
+
+* first stage output storage
+xc1p dp ap cap_cmim w=3u l=3u ; 14 fF against about 5 fF of second-stage gate
+xc1n dn an cap_cmim w=3u l=3u ; same
+xk1p ap azc vlow vss sg13_lv_nmos w=0.3u l=0.3u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; clamp
+xk1n an azc vlow vss sg13_lv_nmos w=0.3u l=0.3u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; same
+xq1 ap aze an vss sg13_lv_nmos w=0.3u l=0.3u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; equaliser, opens last
+
+* second stage tail
+xt2e t2s enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; enable
+xt2 t2 vbp t2s vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u m=3 ; 3 units: 0.3 uA a side
+
+* second stage pair, inputs at the clamp level
+xbp qp ap t2 vdd sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; small gate for little attenuation, offset is auto-zeroed
+xbn qn an t2 vdd sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; same
+
+* second stage loads with resistive common-mode sensing
+xmp qp mc vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; long for output resistance
+xmn qn mc vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
+xrmp qp mc vss rhigh w=0.5e-6 l=240e-6 ; 700k a side, gain about 5
+xrmn qn mc vss rhigh w=0.5e-6 l=240e-6 ; same
+
+* second stage output storage
+xc2p qp lp cap_cmim w=5u l=5u ; 38 fF against about 20 fF of latch gate
+xc2n qn ln cap_cmim w=5u l=5u ; same
+xk2p lp azc vlow vss sg13_lv_nmos w=0.3u l=0.3u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; clamp
+xk2n ln azc vlow vss sg13_lv_nmos w=0.3u l=0.3u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; same
+xq2 lp aze ln vss sg13_lv_nmos w=0.3u l=0.3u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; equaliser, opens last
+
+* latch tail
+xst ts stbb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; strong tail, decides in a few ns
+
+* latch input pair
+xip xl ln ts vdd sg13_lv_pmos w=3u l=1u as=0.9p ad=0.9p ps=6.6u pd=6.6u ; 3u x 1u: about 3 mV sigma, divided by the gain of both stages
+xin xr lp ts vdd sg13_lv_pmos w=3u l=1u as=0.9p ad=0.9p ps=6.6u pd=6.6u ; matched to xip
+
+* cross-coupled latch
+xlpl outl outr xl vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 4u x 0.5u, no load on the storage nodes
+xlpr outr outl xr vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; matched to xlpl
+xlnl outl outr vss vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 4u x 1u: NMOS mismatch is the larger share
+xlnr outr outl vss vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; matched to xlnl
+
+* discharge while the strobe is low
+xdl outl stbb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; resets well within a cycle
+xdr outr stbb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
+xdxl xl stbb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; integration nodes too
+xdxr xr stbb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
+
+* output buffers
+xiln il outl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; state-independent load on both latch nodes
+xilp il outl vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; same
+xirn ir outr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; same
+xirp ir outr vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; same
+
+* output SR latch
+xdp1 dec il vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; minimum NAND, drives the loop filter input
+xdp2 dec decb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
+xdn1 dec il sdec vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
+xdn2 sdec decb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
+xbp1 decb ir vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; mirror of the dec gate
+xbp2 decb dec vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
+xbn1 decb ir sdecb vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
+xbn2 sdecb dec vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
+.ends
