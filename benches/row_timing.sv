@@ -1,6 +1,7 @@
 // Row timing generator for the column benches
 // Stands in for the chip's timing generator that all columns share.
-// One tick is 10 ns; the bench supplies the tick. Six idle cycles let the column start up.
+// One tick is 10 ns; the bench supplies the tick. Twelve idle cycles let the
+// column's bias, CMFB and DTC filter settle from a cold start.
 module row_timing (
     input  logic [3:0]  in_vec,
     output logic [22:0] out_vec
@@ -9,7 +10,7 @@ module row_timing (
     localparam int RowTicks = 362;
     localparam int TrialTicks = 238;
     localparam int FirstCycle = 89;
-    localparam int StartTicks = 204;
+    localparam int StartTicks = 408;
 
     typedef enum logic [1:0] {Start, Trial, Row, Done} slot_t;
 
