@@ -1,0 +1,20 @@
+# Column bench: simulation time and tolerances
+
+## Seen
+The first column runs at tt_1v20_27c took about 63 s of CPU for each simulated microsecond with
+`reltol=1e-4`, so the 90 us column bench would take about 95 minutes. With `reltol=1e-3` it took 28 s/us,
+but stopped with 'timestep too small' (at 3.6 us in one run, 53.8 us in another).
+
+## Cause
+About 580 PSP transistors are evaluated at every Newton iteration (about 7 ms an iteration), and every
+cycle has three bursts of switching edges (reset, DTC edge, and the row controls 10 ns before clk). Two
+things added time steps: ngspice cuts `trtol` to 1 when XSPICE devices are present, and an analog pulse
+as the 10 ns tick added four breakpoints a tick.
+
+## Fix
+The decks `set xtrtol=7` to keep the default truncation tolerance, the tick comes from an XSPICE d_osc,
+and the column and calibration benches run with `reltol=3e-4`. Against `reltol=1e-4`, the OTA output at
+the DTC edges of the first calibration trial differed by up to 1.1 mV, mostly because the DTC edge moved
+by up to 1 ns, which calibration absorbs. `reltol=5e-4` moved the residues by up to 4 mV and was not
+taken. The bench is still far over the plan's 20 minutes for the longest run; the CPU time of each
+bench is recorded in the README.
