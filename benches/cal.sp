@@ -6,7 +6,7 @@ allset calibration: loop filter from mid-code on the column's own stage
 set num_threads=1
 * keep the default truncation tolerance: XSPICE devices would cut it to 1
 set xtrtol=7
-option method=gear reltol=3e-4 abstol=1e-10
+option method=trap reltol=3e-4 abstol=1e-10
 set wr_singlescale
 set wr_vecnames
 save v(done) v(locked_a) v(tclk_a) v(caldec) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)

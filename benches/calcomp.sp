@@ -42,7 +42,7 @@ let stored = vector(3)
 let stored[1] = 0.085
 let stored[2] = -0.085
 let result = vector(3)
-let good = vector(3)
+let good = vector(3) * 0
 let lo = 0
 let hi = 0
 let mid = 0
@@ -97,16 +97,24 @@ while index < 3
       let ntest = nstored - mid / 2
       alter @vinp[pwl] = [ 0 $&vcm 25n $&vcm 26n $&pstored 1025n $&pstored 1026n $&vcm 1045n $&vcm 1046n $&ptest ]
       alter @vinn[pwl] = [ 0 $&vcm 25n $&vcm 26n $&nstored 1025n $&nstored 1026n $&vcm 1045n $&vcm 1046n $&ntest ]
-      tran 0.2n 1196n 0 20n
+
+* Keep the step under 5 ns: after a long step the slow latch flip collapsed the timestep.
+      tran 0.2n 1196n 0 5n
       let last = length(v(dec)) - 1
       let decision = -1
-      if v(dec)[last] > half
-        if v(xcc.decb)[last] < half
-          let decision = 1
-        end
+
+* read the latch only from a run that reached its end
+      if time[last] < 1.195e-6
+        echo stored $&vsnow V: run stopped early at test $&mid V
       else
-        if v(xcc.decb)[last] > half
-          let decision = 0
+        if v(dec)[last] > half
+          if v(xcc.decb)[last] < half
+            let decision = 1
+          end
+        else
+          if v(xcc.decb)[last] > half
+            let decision = 0
+          end
         end
       end
       if decision < 0

@@ -6,7 +6,7 @@ allset column: calibration, then 16 conversions along a pixel ramp
 set num_threads=1
 * keep the default truncation tolerance: XSPICE devices would cut it to 1
 set xtrtol=7
-option method=gear reltol=3e-4 abstol=1e-10
+option method=trap reltol=3e-4 abstol=1e-10
 set wr_singlescale
 set wr_vecnames
 save v(col) v(dech) v(decl) v(caldec) v(first) v(cds) v(done) v(locked_a) v(tclk_a) v(cal)

@@ -130,7 +130,8 @@ module row_timing (
                 3'd3: begin vcs = 1'b1; fdl = 1'b1; end
                 3'd4: fdl = 1'b1;
                 3'd5: begin cconn = 1'b1; cstb = 1'b1; fdl = 1'b1; fdh = 1'b1; end
-                default: begin fdl = 1'b1; tclk = (phase >= 5) && (phase < 15); end
+                // Clock the loop filter in this cycle's reset, so the DTC code never changes during a ramp.
+                default: begin fdl = 1'b1; tclk = (phase == 1 || phase == 2); end
             endcase
         end
     end
