@@ -21,10 +21,38 @@ references and a calibration comparator, so no replica can mismatch.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads), not from an
-extracted layout, because no layout is drawn yet. The run that made each figure is named.
+The figures come from the CI run of commit 1e40b39 (`signoff run signoff/allset.toml`), whose circuits
+and benches this version keeps. Each is a schematic figure (transistors with estimated wire loads),
+because no layout is drawn yet. Every row not met, not measured or not built is listed in
+`signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
+|---|---|---|---|---|
+| Largest code error of 16 conversions (column) | 1.0 LSB at tt, 1.5 LSB at every corner | not measured: run stopped at 10.8 us | not measured: run stopped at 12.9 us | 97.3 LSB: calibration stayed at code 127 and the codes do not follow the CDS |
+| Column power (column) | 11 uW at tt (stretch 7 uW) | not measured | | 13.3 uW (not the row's corner) |
+| Trials to lock (cal) | 40 | not measured: run stopped at 27.5 us | 9 | not locked: code stayed at 127 |
+| Dither after lock (cal) | 1 code | not measured | 1 | not locked |
+| Cal comparator offset after auto-zero, mean and 3 sigma of 20 samples (calcomp) | +/-2 mV | -1.67 to 1.50 mV | -0.88 to 0.86 mV | -4.62 to 3.96 mV (19 of 20 samples ran) |
+| MDAC loop phase margin (loop) | 55 deg | 90.6 deg | 90.8 deg | 90.7 deg |
+| CMFB loop phase margin (cmfb) | 45 deg | 93.4 deg | 93.6 deg | 93.5 deg |
+| Start-up to output common mode within 25 mV (startup) | 2 us | 1.76 us | 1.72 us | 1.45 us |
+| Column settling at 1 pF, full-scale pixel (cds) | 0.8 mV | 0.17 mV | 0.24 mV | 0.20 mV |
+| Input reset to amplify gap (phasegen) | 1 ns | 1.96 ns | 2.98 ns | 1.53 ns |
+| Sink off after the signal top plate opens (phasegen) | 10 ns | 17.2 ns | 27.8 ns | 12.9 ns |
+| DTC delay at code 127 (dtc) | 300 ns | 253 ns | 263 ns | 220 ns |
+| Interstage gain at quarter and full scale (gain) | 2.000 +/- 0.015 | not built | not built | not built |
+| DNL, missing codes, SNDR, model agreement (model) | | not built | not built | not built |
+| Loop filter bench and flow | | not built | | |
+
+In the same run the MDAC loop gain is 39.0, 39.3 and 36.1 dB at the three corners, with an OTA gain of
+51.8, 51.9 and 50.8 dB. The DTC's t0 is 124.9, 127.8 and 114.2 ns, with 1.010, 1.064 and 0.831 ns a
+code and a DNL within 0.08 LSB. The phase generator draws 2.8 uW at typical with its 40 fF test loads,
+against a budget of 1 uW for the generator and its drivers.
+
+The column is not yet working. Its bench stops with ngspice's "Timestep too small" at tt_1v20_27c and
+ss_1v08_0c (doc/notes/column-timestep.md). At ff_1v32_70c the calibration cannot reach a gain of 2 within
+the DTC's range (doc/notes/column-lock-code.md), and the 16 codes of that run do not follow the CDS
+(doc/notes/column-conversion-ff.md). `make typ` therefore does not yet print sixteen valid codes.
 
 ## Getting started
 
@@ -102,7 +130,23 @@ one Verilator model through d_cosim that holds the bench's row timing generator 
 and the loop filter, because ngspice cannot hold two Verilator models in one run. The loop filter's code
 reaches the DTC through dac_bridges and the DTC's own input inverters.
 
-BENCH_TABLE
+| Bench | Deck | Runs in CI | CPU in the CI run | Prints |
+|---|---|---|---|---|
+| column | `benches/column.sp`, `scripts/column_post.py` | 3 corners | 6 min (tt, stopped), 7 min (ss, stopped), 58 min (ff) | code_NN, max_error_lsb, power_uw |
+| cal | `benches/cal.sp`, `scripts/cal_post.py` | 3 corners | 14 min (tt, stopped), 24 min (ss), 48 min (ff, stopped) | lock_trials, dither_codes, lock_code |
+| calcomp | `benches/calcomp.sp` | 20 samples at 3 corners | 23 min in all, under 1 min a sample | offset_mv (worst of the three stored inputs) |
+| loop | `benches/loop.sp` | 3 corners | about 0.1 min each | phase_margin_deg, a0_db, loop_gain_db |
+| cmfb | `benches/cmfb.sp` | 3 corners | under 0.1 min each | phase_margin_deg |
+| startup | `benches/startup.sp` | 3 corners and the planted fault | 0.2 min each | settle_us |
+| cds | `benches/cds.sp` | 3 corners | under 0.1 min each | settle_error_mv, settle_error_1pf_mv |
+| phasegen | `benches/phasegen.sp` | 3 corners | 0.9 min each | rsti_to_amp_ns, sink_delay_ns, power_uw |
+| dtc | `benches/dtc.sp` | 3 corners | 0.9 min each | t0_ns, tlsb_ns, range_ns, dnl_max |
+| ota_step, strongarm, lf_cosim | `benches/*.sp` | not in CI (no row); `signoff sim` | | tau_ns, trip_mv, lock_trials |
+
+CPU times are the wall times of the single-threaded runs in the CI run on 8 cores, read from the run
+folders' time stamps, so they include some waiting for a core. The whole CI run took 68 minutes. The column bench is far over the plan's
+20 minutes for the longest run: it simulates about 90 us of a circuit of about 580 transistors, at 30 to
+40 s of CPU a simulated microsecond (doc/notes/column-simulation-time.md).
 
 ## Open items
 

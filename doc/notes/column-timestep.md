@@ -1,0 +1,43 @@
+# Column bench: 'timestep too small'
+
+## Seen
+The column and calibration benches stop with "Timestep too small" at a point that differs from run to
+run, most often within a few nanoseconds of a DTC edge, and ngspice names the node vcm. The runs were
+all at the schematic level with the full column:
+
+| Options | Run | Stop |
+|---|---|---|
+| gear, reltol=1e-3 | column, tt_1v20_27c | 53.8 us |
+| gear, reltol=1e-3 | calibration probe, tt_1v20_27c | 3.6 us |
+| gear, reltol=3e-4 | column, tt_1v20_27c and ss_1v08_0c | 5.0 us and 0.39 us |
+| gear, reltol=3e-4, rshunt=1e11 | column to 5.3 us, tt_1v20_27c | 4.6 us |
+| gear, reltol=3e-4, abstol=1e-10 | column, tt_1v20_27c | 6.4 us |
+| trap, reltol=3e-4, abstol=1e-10 | column, tt_1v20_27c and ss_1v08_0c | 10.8 us and 12.9 us |
+| trap, reltol=3e-4, abstol=1e-10 | calibration, tt_1v20_27c | 27.5 us |
+| gear, reltol=3e-4, abstol=1e-10, loop filter clocked in reset | column, tt_1v20_27c | 14.87 us |
+| the same with itl4=100 | column to 15.1 us, tt_1v20_27c | 14.87 us, the same instant |
+| gear, reltol=1e-4, abstol=1e-10, loop filter clocked in reset | column, tt_1v20_27c | 28.5 us |
+| the same as the 14.87 us run with gmin=1e-10 and rshunt=1e10 | column to 15.1 us, tt_1v20_27c | none |
+
+Rerun from the start, the run that stopped at 4.6 us passed that point with gear at reltol=1e-4 and with
+abstol=1e-10 (both to 5.3 us), and the run that stopped at 6.4 us passed it with trap (to 6.45 us).
+
+## What is known
+- In the last time points before the trapezoidal run stopped, the current of the vcm source changed
+  sign at every point (+0.19 uA, -0.19 uA), a ringing mode of the integration. cap_cmim carries a
+  55 mOhm series resistor in the kit's model, so every unit adds a time constant near 1e-15 s.
+- The tracking set is a floating island after its top and bottom plates open: its only path to a
+  driven net is the Cf capacitance to vcm.
+- The d_osc tick did not land on analog time points (the time points fell 2.6 ns off the 5 ns grid),
+  and ngspice printed "XSPICE time is behind vtime" for the Verilator model a few times a run. An
+  analog pulse as the tick lands on time points but nearly doubled the time points a microsecond.
+
+The stop at 14.87 us came about 2 ns after the tracking set's top plates opened and before its bottom
+plates opened. With itl4=100 it came at the same instant, so it is deterministic and not a matter of
+Newton iterations.
+
+## Open
+The cause is not settled, so the column and calibration rows stay in `signoff/pending` as not measured
+until a run completes. The next steps are a whole run with gmin=1e-10 and rshunt=1e10, whose leakage (about 45 pA at 0.45 V)
+must first be checked against the calibration comparator's storage over its 680 ns hold, and a check
+of each floating island (tracking set, DTC code capacitors, calibration storage).
