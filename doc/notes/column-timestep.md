@@ -17,7 +17,7 @@ all at the schematic level with the full column:
 | gear, reltol=3e-4, abstol=1e-10, loop filter clocked in reset | column, tt_1v20_27c | 14.87 us |
 | the same with itl4=100 | column to 15.1 us, tt_1v20_27c | 14.87 us, the same instant |
 | gear, reltol=1e-4, abstol=1e-10, loop filter clocked in reset | column, tt_1v20_27c | 28.5 us |
-| the same as the 14.87 us run with gmin=1e-10 and rshunt=1e10 | column to 15.1 us, tt_1v20_27c | none |
+| the same as the 14.87 us run with gmin=1e-10 and rshunt=1e10 | column, tt_1v20_27c | 24.4 us |
 
 Rerun from the start, the run that stopped at 4.6 us passed that point with gear at reltol=1e-4 and with
 abstol=1e-10 (both to 5.3 us), and the run that stopped at 6.4 us passed it with trap (to 6.45 us).
@@ -38,6 +38,6 @@ Newton iterations.
 
 ## Open
 The cause is not settled, so the column and calibration rows stay in `signoff/pending` as not measured
-until a run completes. The next steps are a whole run with gmin=1e-10 and rshunt=1e10, whose leakage (about 45 pA at 0.45 V)
-must first be checked against the calibration comparator's storage over its 680 ns hold, and a check
-of each floating island (tracking set, DTC code capacitors, calibration storage).
+until a run completes. None of the option changes removes the stop; they only move it. The next step is a check of each
+floating island (tracking set, DTC code capacitors, calibration storage) in a short bench that stops
+at the same point, for example the first DTC edge after a cold start at ss_1v08_0c (0.39 us).
