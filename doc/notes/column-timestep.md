@@ -34,7 +34,10 @@ abstol=1e-10 (both to 5.3 us), and the run that stopped at 6.4 us passed it with
 
 The stop at 14.87 us came about 2 ns after the tracking set's top plates opened and before its bottom
 plates opened. With itl4=100 it came at the same instant, so it is deterministic and not a matter of
-Newton iterations.
+Newton iterations. The stop at 0.39 us at ss_1v08_0c (gear, reltol=3e-4) also repeats exactly. With the
+calibration comparator removed, or with the four Cf-to-vcm switches removed, that run went on to 14 us
+without a stop, so a small change anywhere moves or removes the stop and no single block is shown to
+cause it yet.
 
 ## Open
 The cause is not settled, so the column and calibration rows stay in `signoff/pending` as not measured
