@@ -6,6 +6,7 @@
 
 * DAC bits: the latched decision, or the forced value when usedec is low
 * dl is 1 for d >= 0, dh is 1 for d = +1
+* AOI21 and inverter near minimum size: each bit drives only four NAND inputs
 xdlgn1 dlb decl dlg_x vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xdlgn2 dlg_x usedec vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xdlgn3 dlb fdl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -25,6 +26,7 @@ xdhip dh dhb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * DAC selects: each drives one switch on each side, so every state ends on vrefp or vrefn
 * half 1 follows dl, half 2 follows dh; the negative side takes the opposite reference
+* NAND2 1u/1u and inverter 1u/2u: each select drives two 2u/4u gates, about 12 fF, well under 1 ns
 xapgn1 a_pb daca1 apg_x vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xapgn2 apg_x dl vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xapgp1 a_pb daca1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
