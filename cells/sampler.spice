@@ -2,7 +2,7 @@
 .subckt sampler col a_p1 a_n1 a_p2 a_n2 b_p1 b_n1 b_p2 b_n2 vcalp vcaln shr_b shs_b cala calb vdd vss
 
 * local complements
-* 0.5u/1u inverters: each drives the PMOS gates of two to four gates of 2 to 4 um
+* 0.5u/1u inverters: each drives the PMOS gates of one to four transmission gates (2 to 4 um)
 xi1n shr_bb shr_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xi1p shr_bb shr_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xi2n shs_bb shs_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
