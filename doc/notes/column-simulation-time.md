@@ -13,7 +13,8 @@ as the 10 ns tick added four breakpoints a tick.
 
 ## Fix
 The decks `set xtrtol=7` to keep the default truncation tolerance, the tick comes from an XSPICE d_osc,
-and the column and calibration benches run with `reltol=3e-4`. Against `reltol=1e-4`, the OTA output at
+and the column and calibration benches run with `reltol=3e-4`, `abstol=1e-10` and trapezoidal
+integration, the last settings tried in doc/notes/column-timestep.md. Against `reltol=1e-4`, the OTA output at
 the DTC edges of the first calibration trial differed by up to 1.1 mV, mostly because the DTC edge moved
 by up to 1 ns, which calibration absorbs. `reltol=5e-4` moved the residues by up to 4 mV and was not
 taken. The bench is still far over the plan's 20 minutes for the longest run; the CPU time of each
