@@ -18,6 +18,7 @@ Every delay is an inverter with one weak long device into a cap_cmim load, follo
 
 The amplifier hold-off is taken from the input reset itself, so the amplifying set is connected only after the reset has ended at every corner.
 
-## Timing hazard
-
-rsti and the amplifier enable both include cds. If cds falls before clk rises at the start of cycle 0, the OTA inputs and outputs are released and the amplifying set is connected for that interval. Make clk rise no later than cds falls. The bench lets clk rise 1 ns before cds falls.
+## Later
+The generator was rebuilt without cap_cmim delays (doc/notes/phasegen-delay-resistor.md). The hazard
+of this cut, cds falling before clk rises at the start of cycle 0, is removed in the circuit
+(doc/notes/phasegen-row-start.md), so the row timing no longer has to order the two edges.
