@@ -52,7 +52,7 @@ rdac_n1 dac_n1_s dac_n1 1k
 rdac_n2 dac_n2_s dac_n2 1k
 
 xbias ibias vbn vbp vdd vss bias
-xota inp_g inn_g outp outn cmfb vcmi vbn vbp vdd vss ota
+xota inp_g inn_g outp outn cmfb vcmi vcm vss vbn vbp vdd vss ota
 xcmfb outp outn vcm cmfb rst rstb vbn vbp vdd vss cmfb
 
 * amplifying set A, d = 0: one Cs half on each reference

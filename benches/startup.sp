@@ -45,7 +45,7 @@ brsti rsti 0 v=v(vdd)*v(clki)
 brstib rstib 0 v=v(vdd)*(1-v(clki))
 
 xbias ibias vbn vbp vdd vss bias
-xota inp_g inn_g outp outn cmfb vcmi vbn vbp vdd vss ota
+xota inp_g inn_g outp outn cmfb vcmi vcm vss vbn vbp vdd vss ota
 xcmfb outp outn vcm cmfb rst rstb vbn vbp vdd vss cmfb
 
 * amplifying set A, d = 0: one Cs half on each reference

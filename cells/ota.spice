@@ -1,6 +1,6 @@
 * Telescopic OTA with vcmi and cascode bias replicas
 
-.subckt ota inp inn outp outn cmfb vcmi vbn vbp vdd vss
+.subckt ota inp inn outp outn cmfb vcmi vcm hold vbn vbp vdd vss
 * input pair, degenerated between the sources
 xin_p dp inp sp vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 1.5 uA, moderate inversion, small gate load on the top plates
 xin_n dn inn sn vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 1.5 uA, moderate inversion, small gate load on the top plates
@@ -10,54 +10,42 @@ xdeg sp vdd sn vss sg13_lv_nmos w=0.5u l=11u as=0.15p ad=0.15p ps=1.6u pd=1.6u  
 xcasc_n_p outn vcasn dp vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ density of the vcasn replica
 xcasc_n_n outp vcasn dn vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ density of the vcasn replica
 
-* tails, one per side so the degeneration carries no DC
-xtail_p1 sp vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 8 per side: 1.5 uA, lock near 190 ns after release
-xtail_p2 sp vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 8 per side: 1.5 uA, lock near 190 ns after release
-xtail_p3 sp vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 8 per side: 1.5 uA, lock near 190 ns after release
-xtail_p4 sp vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 8 per side: 1.5 uA, lock near 190 ns after release
-xtail_p5 sp vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 8 per side: 1.5 uA, lock near 190 ns after release
-xtail_p6 sp vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 8 per side: 1.5 uA, lock near 190 ns after release
-xtail_p7 sp vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 8 per side: 1.5 uA, lock near 190 ns after release
-xtail_p8 sp vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 8 per side: 1.5 uA, lock near 190 ns after release
-xtail_n1 sn vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 8 per side: 1.5 uA, lock near 190 ns after release
-xtail_n2 sn vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 8 per side: 1.5 uA, lock near 190 ns after release
-xtail_n3 sn vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 8 per side: 1.5 uA, lock near 190 ns after release
-xtail_n4 sn vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 8 per side: 1.5 uA, lock near 190 ns after release
-xtail_n5 sn vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 8 per side: 1.5 uA, lock near 190 ns after release
-xtail_n6 sn vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 8 per side: 1.5 uA, lock near 190 ns after release
-xtail_n7 sn vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 8 per side: 1.5 uA, lock near 190 ns after release
-xtail_n8 sn vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 8 per side: 1.5 uA, lock near 190 ns after release
+* tails, one bank a side so the degeneration carries no DC
+xtail_p sp vbn vss vss sg13_lv_nmos w=1u l=2u m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ 8 bias units a side: 1.5 uA, lock near 190 ns after release
+xtail_n sn vbn vss vss sg13_lv_nmos w=1u l=2u m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ 8 bias units a side: 1.5 uA, lock near 190 ns after release
 
 * PMOS cascodes
 xcasc_p_p outp vcasp up vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ weak inversion, density of the vcasp replica
 xcasc_p_n outn vcasp un vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ weak inversion, density of the vcasp replica
 
-* loads, five units a side on the CMFB gate
-xload_p1 up cmfb vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, CMFB share, keeps the common-mode offset within 8 mV
-xload_p2 up cmfb vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, CMFB share, keeps the common-mode offset within 8 mV
-xload_p3 up cmfb vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, CMFB share, keeps the common-mode offset within 8 mV
-xload_p4 up cmfb vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, CMFB share, keeps the common-mode offset within 8 mV
-xload_p5 up cmfb vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, CMFB share, keeps the common-mode offset within 8 mV
-xload_p6 up vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, 7 per side against 8 tails at their own drain voltages
-xload_p7 up vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, 7 per side against 8 tails at their own drain voltages
-xload_n1 un cmfb vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, CMFB share, keeps the common-mode offset within 8 mV
-xload_n2 un cmfb vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, CMFB share, keeps the common-mode offset within 8 mV
-xload_n3 un cmfb vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, CMFB share, keeps the common-mode offset within 8 mV
-xload_n4 un cmfb vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, CMFB share, keeps the common-mode offset within 8 mV
-xload_n5 un cmfb vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, CMFB share, keeps the common-mode offset within 8 mV
-xload_n6 un vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, 7 per side against 8 tails at their own drain voltages
-xload_n7 un vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, 7 per side against 8 tails at their own drain voltages
+* loads, seven units a side
+xload_pc up cmfb vdd vdd sg13_lv_pmos w=2u l=2u m=5 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 5 units on the CMFB gate, keeps the common-mode offset within 8 mV
+xload_pb up vbp vdd vdd sg13_lv_pmos w=2u l=2u m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 2 units at vbp: 7 a side against 8 tails at their own drain voltages
+xload_nc un cmfb vdd vdd sg13_lv_pmos w=2u l=2u m=5 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 5 units on the CMFB gate, keeps the common-mode offset within 8 mV
+xload_nb un vbp vdd vdd sg13_lv_pmos w=2u l=2u m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 2 units at vbp: 7 a side against 8 tails at their own drain voltages
 
-* vcmi replica, self-cascode over a long device
+* vcmi replica, self-cascode over a narrow long device
 xrep_load vcmi vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, 200 nA
 xrep_in vcmi vcmi rs vss sg13_lv_nmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ input density within 20 %
-xrep_tail rs vcmi vss vss sg13_lv_nmos w=0.5u l=18u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ long, puts the tails near 0.11 V for the virtual-ground step
+xrep_tail rs vcmi vss vss sg13_lv_nmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ narrow and long, puts the tails near 0.11 V; small gate area keeps rs within the rails at a cold start
 xdecap vcmi vss cap_cmim w=12u l=12u  $ about 220 fF against top-plate kicks
 
+* vcmi hold for the CDS window
+* The CDS top plates sample on vcmi at the reset and the signal edge, so vcmi must not move between
+* them while the column swings. Twelve more replica diodes take their current through a resistor
+* from vcm, which no bias line shares; outside the window they carry none.
+xhold_r vcm hres vss rhigh w=0.5u l=24u  $ about 79 kOhm: 2.4 uA from vcm at tt, 200 nA a diode
+xhold_s hres hold vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ switch at 0.4 V, a few kOhm against 79
+xhold_in vcmi vcmi hrs vss sg13_lv_nmos w=0.5u l=2u m=12 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ twelve copies of xrep_in
+xhold_tail hrs vcmi hsnk vss sg13_lv_nmos w=0.15u l=4u m=12 as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ twelve copies of xrep_tail
+xhold_sn hsnk hold vss vss sg13_lv_nmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u  $ switch, under 1 mV at 2.4 uA
+
 * vcasn, self-cascode replica of the NMOS cascode
+* The bottom devices were 0.5 um wide and 18 to 75 um long; their channel charge drove cx and rs to
+* 3.6 to 4.2 V in the first nanoseconds of a cold start, a Newton hazard for the whole column.
 xcasn_load vcasn vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, 200 nA
 xcasn_top vcasn vcasn cx vss sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ cascode density
-xcasn_bot cx vcasn vss vss sg13_lv_nmos w=0.5u l=75u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ long, input drains near 0.29 V (0.25 V at ss)
+xcasn_bot cx vcasn vss vss sg13_lv_nmos w=0.15u l=18u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ narrow and long, input drains near 0.29 V (0.26 V at ss); small gate area keeps cx within the rails at a cold start
 
 * vcasp, self-cascode replica of the PMOS cascode
 xcasp_load vcasp vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit, 200 nA

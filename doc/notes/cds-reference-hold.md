@@ -1,0 +1,27 @@
+# CDS window: vcmi droop between the two sampling edges
+
+## Seen
+Set A's CDS top plates sample on vcmi, the OTA's input common-mode replica (200 nA, 220 fF). In
+benches/frontend.sp at tt_1v20_27c with a 1 pF column, vcmi fell by 17.5 mV between the reset and the
+signal sampling edges for a dark pixel and by 50.3 mV for a full-scale one. A top-plate reference error
+reaches x about 2.8 times over, so this is tens of LSB.
+
+## Cause
+The replica has about 2 uS of conductance on 0.5 pF, a time constant near 250 ns. Every kick in the
+window (the top plates joining vcmi, the signal bottom plate stepping onto the column, the column's
+slew through the signal half) is still decaying at the signal edge.
+
+## Fix
+Twelve more replica diodes join vcmi for the CDS window (hold = cds) and take their current through a
+kit resistor from vcm, so no bias line is kicked. vcmi then has 27 to 51 uS of restoring conductance.
+In the frontend bench at tt_1v20_27c the change of vcmi between the edges fell to -0.58 mV (dark row,
+the first after the idle start) and -0.11 mV (full-scale row). The window costs about 0.34 uW at tt,
+counted at vcm.
+
+## Open
+Two versions were reviewed by simulation before this one. Four replica loads switched on vbp kicked vbp
+and missed the hold by 2 to 80 times. This version holds within 0.05 mV at every corner in the second
+review's bench, but the resistor current does not follow the twelve diodes across corners: vcmi sits
+-60 mV (ss_1v08_0c) and +83 mV (ff_1v32_70c) from its level outside the window, which moves the
+transfer-0 gain by +2.0 % and -4.8 % (2.4 and 5.7 LSB at the dark end). At tt_1v20_27c it is +2 mV.
+The current must come from the bias instead, from PMOS units whose gates do not kick the shared vbp.
