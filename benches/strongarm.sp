@@ -24,7 +24,7 @@ cinn inn 0 250f
 vstb stb 0 pulse(0 {vdd} 5n 1n 1n 20n 100n)
 
 * comparator wired for the upper threshold
-xsa inp inn vcalp vcaln stb dec decb vdd 0 strongarm
+xsa inp inn vcalp vcaln 0 stb dec decb vdd 0 strongarm
 
 * DAC logic load
 cdec dec 0 4f

@@ -1,14 +1,19 @@
 * StrongARM comparator with reference pair
-.subckt strongarm inp inn refp refn stb dec decb vdd vss
+.subckt strongarm inp inn refp refn zero stb dec decb vdd vss
 
 * tail
 xtail tail stb vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 2u: fast integration at ss, no static current
 
+* zero threshold: the reference pair's sources open, so only the signal pair decides
+xzi zerob zero vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u ; minimum, static within a cycle
+xzip zerob zero vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; minimum, static within a cycle
+xzs rtail zerob tail vss sg13_lv_nmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u ; wide, degenerates the reference pair little
+
 * signal and reference pairs
 xinp xl inp tail vss sg13_lv_nmos w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u ; 6u x 0.5u: 7.7 mV sigma trip at tt with the latch
 xinn xr inn tail vss sg13_lv_nmos w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u ; matched to xinp
-xrefn xl refn tail vss sg13_lv_nmos w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u ; same gm as the signal pair, threshold = refp - refn
-xrefp xr refp tail vss sg13_lv_nmos w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u ; matched to xrefn
+xrefn xl refn rtail vss sg13_lv_nmos w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u ; same gm as the signal pair, threshold = refp - refn
+xrefp xr refp rtail vss sg13_lv_nmos w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u ; matched to xrefn
 
 * cross-coupled latch
 xnl outl outr xl vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 2u x 0.5u: latch adds about 3 mV sigma

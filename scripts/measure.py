@@ -1,8 +1,7 @@
 """Measurements on the column benches' waveforms: code assembly, code error, power, calibration."""
-import math
 
 LSB = 0.8 / 256
-WEIGHTS = (64, 32, 16, 8, 4, 2, 1, 0.5)
+WEIGHTS = (64, 32, 16, 8, 4, 2, 1)
 VDD_THRESHOLD = 0.5
 
 
@@ -76,20 +75,22 @@ def decision(high, low):
     return int(high) + int(low) - 1
 
 
-def assemble_code(decisions):
-    """8-bit code from the eight decisions of one conversion, first cycle first.
+def assemble_code(decisions, last):
+    """8-bit code from the seven 1.5-bit decisions of one conversion (first cycle first) and the last bit.
 
-    The decisions estimate x = 0.4 V - CDS in steps of half an LSB, so
-    CDS/LSB is about 128 - sum(w*d) and the code is that value less half an LSB,
-    rounded (ties up) and clipped.
+    The seven decisions estimate x = 0.4 V - CDS to a whole LSB, S = sum(w*d). The last cycle
+    decides at zero: last is 1 when the final residue is above zero, so x/LSB lies in (S, S + 1)
+    and CDS/LSB in (127 - S, 128 - S). The code is 128 - S - last, clipped, and every transition
+    falls on a whole LSB of CDS.
     """
     if len(decisions) != len(WEIGHTS):
         raise MeasureError(f"{len(decisions)} decisions, expected {len(WEIGHTS)}")
     if any(d not in (-1, 0, 1) for d in decisions):
         raise MeasureError(f"decision out of range in {decisions}")
+    if last not in (0, 1):
+        raise MeasureError(f"last bit {last} is not 0 or 1")
     total = sum(w * d for w, d in zip(WEIGHTS, decisions))
-    code = math.floor(128 - total)
-    return max(0, min(255, code))
+    return max(0, min(255, 128 - total - last))
 
 
 def code_error(code, reset_level, signal_level):

@@ -1,4 +1,5 @@
 """Short tests of the column measurements: known answers, both orders, broken input."""
+import math
 import os
 import sys
 import tempfile
@@ -13,45 +14,74 @@ from measure import (LSB, MeasureError, assemble_code, average_power, code_error
 
 
 def ideal_decisions(x, threshold=0.1, offset_high=0.0, offset_low=0.0):
-    """Decisions of an ideal 1.5-bit cyclic conversion of x (volts, differential)."""
+    """Seven 1.5-bit decisions of an ideal cyclic conversion of x (volts, differential), then the last bit at zero."""
     decisions = []
     residue = x
-    for _ in range(8):
+    for _ in range(7):
         d = int(residue > threshold + offset_high) + int(residue > -threshold + offset_low) - 1
         decisions.append(d)
         residue = 2 * residue - 0.4 * d
-    return decisions
+    return decisions + [int(residue > 0)]
+
+
+def ideal_code(cds):
+    """Code of an ideal 8-bit converter of CDS: transitions on whole LSBs."""
+    return max(0, min(255, math.floor(cds / LSB)))
+
+
+def convert(x, *offsets):
+    decisions = ideal_decisions(x, 0.1, *offsets)
+    return assemble_code(decisions[:7], decisions[7])
 
 
 class CodeAssembly(unittest.TestCase):
     def test_known_codes(self):
         print("code assembly: known answers")
-        self.assertEqual(assemble_code([1, 0, 0, 0, 0, 0, 0, 0]), 64)
-        self.assertEqual(assemble_code([-1, 0, 0, 0, 0, 0, 0, 0]), 192)
-        self.assertEqual(assemble_code([0] * 8), 128)
-        self.assertEqual(assemble_code([0, 0, 0, 0, 0, 0, 0, 1]), 127)
+        self.assertEqual(assemble_code([1, 0, 0, 0, 0, 0, 0], 0), 64)
+        self.assertEqual(assemble_code([-1, 0, 0, 0, 0, 0, 0], 0), 192)
+        self.assertEqual(assemble_code([0] * 7, 0), 128)
+        self.assertEqual(assemble_code([0] * 7, 1), 127)
+        self.assertEqual(assemble_code([0, 0, 0, 0, 0, 0, 1], 0), 127)
+        self.assertEqual(assemble_code([0, 0, 0, 0, 0, 0, -1], 1), 128)
 
     def test_order_matters(self):
-        self.assertNotEqual(assemble_code([1, 0, 0, 0, 0, 0, 0, 0]), assemble_code([0, 0, 0, 0, 0, 0, 0, 1]))
+        self.assertNotEqual(assemble_code([1, 0, 0, 0, 0, 0, 0], 0), assemble_code([0, 0, 0, 0, 0, 0, 1], 0))
 
     def test_clips(self):
-        self.assertEqual(assemble_code([1] * 8), 0)
-        self.assertEqual(assemble_code([-1] * 8), 255)
+        self.assertEqual(assemble_code([1] * 7, 1), 0)
+        self.assertEqual(assemble_code([-1] * 7, 0), 255)
 
-    def test_ramp_within_three_quarters(self):
-        print("code assembly: ideal ramp, with and without comparator offsets")
-        # the last decision leaves half an LSB, the code grid another half at most
-        for offsets, bound in (((0.0, 0.0), 0.75), ((0.03, -0.03), 1.0), ((-0.03, 0.03), 1.0)):
-            for k in range(200):
-                cds = 0.004 * k + 0.0011
-                code = assemble_code(ideal_decisions(0.4 - cds, 0.1, *offsets))
-                self.assertLessEqual(code_error(code, 0.95, 0.95 - cds), bound, (cds, offsets))
+    def test_fine_sweep_matches_ideal_converter(self):
+        print("code assembly: fine sweep of CDS against an ideal converter")
+        # 4096 points a full scale, off the LSB grid, so every transition is crossed
+        for k in range(4096):
+            cds = (k + 0.37) * 0.8 / 4096
+            self.assertEqual(convert(0.4 - cds), ideal_code(cds), cds)
+
+    def test_transitions_on_whole_lsbs(self):
+        # just above and below a whole LSB of CDS the code must change
+        for code in (1, 77, 128, 200, 254):
+            self.assertEqual(convert(0.4 - (code + 0.01) * LSB), code)
+            self.assertEqual(convert(0.4 - (code - 0.01) * LSB), code - 1)
+
+    def test_sweep_with_comparator_offsets(self):
+        print("code assembly: fine sweep with sub-ADC offsets of 30 mV")
+        # redundancy takes the offsets; only the last residue, up to 0.46 V, leaves 0.15 LSB more
+        for offsets in ((0.03, -0.03), (-0.03, 0.03), (0.03, 0.03)):
+            for k in range(1024):
+                cds = (k + 0.37) * 0.8 / 1024
+                error = code_error(convert(0.4 - cds, *offsets), 0.95, 0.95 - cds)
+                self.assertLessEqual(error, 0.65, (cds, offsets))
 
     def test_bad_decisions_fail(self):
         with self.assertRaises(MeasureError):
-            assemble_code([1, 0, 0])
+            assemble_code([1, 0, 0], 0)
         with self.assertRaises(MeasureError):
-            assemble_code([2, 0, 0, 0, 0, 0, 0, 0])
+            assemble_code([2, 0, 0, 0, 0, 0, 0], 0)
+        with self.assertRaises(MeasureError):
+            assemble_code([0] * 7, -1)
+        with self.assertRaises(MeasureError):
+            assemble_code([0] * 8, 0)
 
     def test_decision_bits(self):
         self.assertEqual(decision(True, True), 1)
@@ -245,13 +275,14 @@ def synthetic_column(cds_values, vdd=1.2, swap_edges=False):
 class ColumnDecode(unittest.TestCase):
     def test_ramp_decodes(self):
         print("column decode: synthetic 16-row ramp")
-        cds_values = [0.025 + 0.05 * k for k in range(16)]
+        # levels off the LSB grid, so the ideal code is not a tie
+        cds_values = [0.0261 + 0.05 * k for k in range(16)]
         data = synthetic_column(cds_values)
         rows, results = column_post.convert(data, 0.6)
         self.assertEqual(len(results), 16)
         for (code, reset_level, signal_level, _), cds in zip(results, cds_values):
             self.assertAlmostEqual(reset_level - signal_level, cds, places=6)
-            self.assertLessEqual(code_error(code, reset_level, signal_level), 0.75)
+            self.assertEqual(code, ideal_code(cds))
         self.assertAlmostEqual(column_post.power(data, 1.2, rows[0][0], rows[-1][1]), 6e-6, places=9)
 
     def test_swapped_edges_fail(self):
