@@ -1,5 +1,6 @@
 * allset column bench: pixel, row timing, references, bias and the column
-* Decks set mode1/mode0 (0 column, 1 calibration only) and include this file.
+* Decks set mode1/mode0 (0 column, 1 calibration only, 2 front end), the pixel's cdsbase, cdsstep
+* and row weights w3 to w0, and the column load ccol, then include this file.
 
 .include $ROOT/cells/column.spice
 
@@ -22,12 +23,12 @@ rvcaln vcaln_s vcaln 200
 ibias vdd ibias 200n
 
 * pixel: source follower from the 3.3 V pixel supply with row select, 0.5 pF column
-* FD steps down after the transfer gate by a CDS of 25 mV plus 50 mV a row, dark row first
+* FD steps down after the transfer gate by a CDS of cdsbase plus cdsstep a row, dark row first
 vvpix vpix 0 3.3
-bfd fd 0 v = {fdreset} - v(txa)/1.2*(0.025 + 0.05*(8*v(row3) + 4*v(row2) + 2*v(row1) + v(row0))/1.2)/{sfgain}
+bfd fd 0 v = {fdreset} - v(txa)/1.2*({cdsbase} + {cdsstep}*({w3}*v(row3) + {w2}*v(row2) + {w1}*v(row1) + {w0}*v(row0))/1.2)/{sfgain}
 xsf vpix fd sfs 0 sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xrs sfs vpix col 0 sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-ccol col 0 0.5p
+ccol col 0 {ccol}
 
 * row timing generator and loop filter in one Verilator model, 10 ns tick
 * A digital oscillator gives the tick: an analog pulse would add four breakpoints a tick.
@@ -39,15 +40,15 @@ vmode0 mode0_a 0 {mode0}
 amodeb [mode1_a mode0_a] [mode1 mode0] bridge_in
 acald [caldec] [caldec_d] bridge_in
 alogic [mode1 mode0 tick caldec_d] [clk_d sela_d cds_d shr_d shs_d first_d vcs_d caz_d cstb_d cconn_d cal_d
-+ usedec_d fdl_d fdh_d tclk lfrst txd_d done_d conv_d row3_d row2_d row1_d row0_d
++ usedec_d fdl_d fdh_d zero_d tclk lfrst txd_d done_d conv_d row3_d row2_d row1_d row0_d
 + locked c6_d c5_d c4_d c3_d c2_d c1_d c0_d] column_logic
 .model column_logic d_cosim(simulation="$ROOT/build/cosim/column_logic.so")
 .model bridge_in adc_bridge(in_low=0.4 in_high=0.6)
 
 * digital to analog with 1 ns edges, each through 1 kOhm
-aout [clk_d sela_d cds_d shr_d shs_d first_d vcs_d caz_d cstb_d cconn_d cal_d usedec_d fdl_d fdh_d
+aout [clk_d sela_d cds_d shr_d shs_d first_d vcs_d caz_d cstb_d cconn_d cal_d usedec_d fdl_d fdh_d zero_d
 + c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
-+ [clk_s sela_s cds_s shr_s shs_s first_s vcs_s caz_s cstb_s cconn_s cal_s usedec_s fdl_s fdh_s
++ [clk_s sela_s cds_s shr_s shs_s first_s vcs_s caz_s cstb_s cconn_s cal_s usedec_s fdl_s fdh_s zero_s
 + c6_s c5_s c4_s c3_s c2_s c1_s c0_s] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={supply} t_rise=1n t_fall=1n)
 amark [txd_d done_d conv_d row3_d row2_d row1_d row0_d locked tclk] [txa done conv row3 row2 row1 row0 locked_a tclk_a] bridge_mark
@@ -66,6 +67,7 @@ rcal cal_s cal 1k
 rusedec usedec_s usedec 1k
 rfdl fdl_s fdl 1k
 rfdh fdh_s fdh 1k
+rzero zero_s zero 1k
 rc6 c6_s c6 1k
 rc5 c5_s c5 1k
 rc4 c4_s c4 1k
@@ -76,4 +78,4 @@ rc0 c0_s c0 1k
 
 * the column
 xcol col vcm vrefp vrefn vcalp vcaln ibias clk sela cds shr shs first vcs caz cstb cconn cal
-+ usedec fdl fdh c6 c5 c4 c3 c2 c1 c0 dech decl caldec vdd 0 column
++ usedec fdl fdh zero c6 c5 c4 c3 c2 c1 c0 dech decl caldec vdd 0 column

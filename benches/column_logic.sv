@@ -2,13 +2,13 @@
 // ngspice cannot load two Verilator models into one run, so the bench wraps both.
 module column_logic (
     input  logic [3:0]  in_vec,
-    output logic [30:0] out_vec
+    output logic [31:0] out_vec
 );
     logic [1:0] mode;
     logic tick, cal_decision;
     assign {mode, tick, cal_decision} = in_vec;
 
-    logic [22:0] timing;
+    logic [23:0] timing;
     logic [7:0] filter;
 
     row_timing timing_generator (

@@ -4,13 +4,14 @@
 // column's bias, CMFB and DTC filter settle from a cold start.
 module row_timing (
     input  logic [3:0]  in_vec,
-    output logic [22:0] out_vec
+    output logic [23:0] out_vec
 );
     localparam int CycleTicks = 34;
     localparam int RowTicks = 362;
     localparam int TrialTicks = 238;
     localparam int FirstCycle = 89;
     localparam int StartTicks = 408;
+    localparam int LockedTrials = 8;
 
     typedef enum logic [1:0] {Start, Trial, Row, Done} slot_t;
 
@@ -29,14 +30,16 @@ module row_timing (
     int after_next;
     assign after_next = locked ? after_lock + 1 : 0;
     logic cal_done;
-    assign cal_done = (mode == 2'd1) ? (after_next == 9 || trials == 47)
-                                   : (after_next == 3 || trials == 23);
+    // the column run goes on with the ramp, whose own trial is the eighth after lock
+    assign cal_done = (mode == 2'd1) ? (after_next == LockedTrials + 1 || trials == 47)
+                                   : (after_next == LockedTrials || trials == 39);
 
     always_ff @(posedge tick) begin
         t <= t + 1;
         case (slot)
+            // the front-end mode runs three rows without calibration, each cut after transfer 0
             Start: if (t == StartTicks - 1) begin
-                slot <= Trial;
+                slot <= (mode == 2'd2) ? Row : Trial;
                 t <= 0;
             end
             Trial: if (trial_end) begin
@@ -48,7 +51,12 @@ module row_timing (
                 else if (cal_done)
                     slot <= (mode == 2'd1) ? Done : Row;
             end
-            Row: if (row_end) begin
+            Row: if (mode == 2'd2 && t == FirstCycle + CycleTicks) begin
+                t <= 0;
+                row <= row + 1;
+                if (row == 2)
+                    slot <= Done;
+            end else if (row_end) begin
                 t <= 0;
                 row <= row + 1;
                 if (row == 15)
@@ -89,7 +97,7 @@ module row_timing (
 
     // row controls
     logic clk, sela, cds, shr, shs, first, vcs, caz, cstb, cconn, cal;
-    logic usedec, fdl, fdh, tclk, lfrst, txd, done, conv;
+    logic usedec, fdl, fdh, tclk, lfrst, txd, done, conv, zero;
     always_comb begin
         clk = in_cycle && (phase == 1 || phase == 2);
         cds = (slot == Row) && (t < FirstCycle);
@@ -100,6 +108,7 @@ module row_timing (
         done = (slot == Done);
         conv = (slot == Row);
         cal = (slot == Trial);
+        zero = (slot == Row) && in_cycle && (cycle == 3'd7);
         sela = 1'b0;
         first = 1'b0;
         vcs = 1'b0;
@@ -137,5 +146,5 @@ module row_timing (
     end
 
     assign out_vec = {clk, sela, cds, shr, shs, first, vcs, caz, cstb, cconn, cal,
-                      usedec, fdl, fdh, tclk, lfrst, txd, done, conv, 4'(row)};
+                      usedec, fdl, fdh, zero, tclk, lfrst, txd, done, conv, 4'(row)};
 endmodule

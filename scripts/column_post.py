@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Codes, code error and power from the column bench's record."""
+"""Codes, code error, power and calibration figures from the column bench's record."""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (MeasureError, LSB, average_power, assemble_code, code_error, crossings,
-                     decision, read_wrdata, trial_codes, value_at, worst)
+                     decision, lock_statistics, read_wrdata, trial_codes, value_at, worst)
 
 ROWS = 16
 CYCLES = 8
@@ -31,18 +31,20 @@ def convert(data, threshold):
         if value_at(time, data["v(first)"], row_strobes[0]) < threshold:
             raise MeasureError(f"row at {start:.4g} s: first strobe is not in transfer 0")
         decisions = []
-        for t in row_strobes:
+        for t in row_strobes[:-1]:
             high = value_at(time, data["v(dech)"], t + SETTLE) > threshold
             low = value_at(time, data["v(decl)"], t + SETTLE) > threshold
             decisions.append(decision(high, low))
+        # the upper comparator decides at zero in the last cycle
+        last = int(value_at(time, data["v(dech)"], row_strobes[-1] + SETTLE) > threshold)
         reset = [t for t in reset_edges if start < t < start + CDS_WINDOW]
         signal = [t for t in signal_edges if start < t < start + CDS_WINDOW]
         if len(reset) != 1 or len(signal) != 1:
             raise MeasureError(f"row at {start:.4g} s: sampling edges not found once each")
         reset_level = value_at(time, data["v(col)"], reset[0])
         signal_level = value_at(time, data["v(col)"], signal[0])
-        code = assemble_code(decisions)
-        results.append((code, reset_level, signal_level, decisions))
+        code = assemble_code(decisions, last)
+        results.append((code, reset_level, signal_level, decisions + [last]))
     return rows, results
 
 
@@ -68,14 +70,40 @@ NAMES = ["v(col)", "v(dech)", "v(decl)", "v(first)", "v(cds)", "v(done)", "v(loc
          "i(vvdd)", "i(vvcm)", "i(vvrefp)", "i(vvrefn)", "i(vvcalp)", "i(vvcaln)", "i(vvpix)"]
 
 
+def calibration(data, threshold):
+    """Trials to lock, lock code and dither over every trial after lock, the ramp's own included."""
+    codes, locked = trial_codes(data, threshold)
+    print(f"column: {len(codes)} calibration trials, codes {codes}")
+    trials, lock_code, excursion = lock_statistics(codes, locked)
+    after = len(codes) - trials
+    if after < 8:
+        raise MeasureError(f"only {after} trials after lock, dither needs eight")
+    return trials, lock_code, excursion
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     threshold = vdd / 2
     try:
         data = read_wrdata(os.path.join(folder, "column.dat"), NAMES)
-        codes, locked = trial_codes(data, threshold)
-        print(f"column: {len(codes)} calibration trials, lock code history {codes}")
+    except MeasureError as error:
+        print(f"column: no figure: {error}", file=sys.stderr)
+        return 1
+
+    # Measure the two groups apart, so a loop that never locks still leaves the conversions.
+    # A figure that is not printed fails its row.
+    failed = 0
+    try:
+        trials, lock_code, excursion = calibration(data, threshold)
+        print(f"lock_code = {lock_code}")
+        print(f"lock_trials = {trials}")
+        print(f"dither_codes = {excursion}")
+    except MeasureError as error:
+        print(f"column: no calibration figure: {error}", file=sys.stderr)
+        failed += 1
+
+    try:
         rows, results = convert(data, threshold)
         errors = []
         for k, (code, reset_level, signal_level, decisions) in enumerate(results):
@@ -91,9 +119,9 @@ def main():
         print(f"max_error_lsb = {worst(errors):.4f}")
         print(f"power_uw = {power(data, vdd, rows[0][0], done[0]) * 1e6:.4f}")
     except MeasureError as error:
-        print(f"column: no figure: {error}", file=sys.stderr)
-        return 1
-    return 0
+        print(f"column: no conversion figure: {error}", file=sys.stderr)
+        failed += 1
+    return 1 if failed == 2 else 0
 
 
 if __name__ == "__main__":
