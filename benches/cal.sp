@@ -13,7 +13,8 @@ set wr_vecnames
 save v(done) v(locked_a) v(tclk_a) v(caldec) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 stop when v(done) > 0.6
 * start from zero: the switched-capacitor nodes have no DC operating point
-tran 1n 130u 0 5n uic
+* Steps of at most 2 ns: Newton diverged on 5 ns steps across the DTC edge and the strobes.
+tran 1n 130u 0 2n uic
 wrdata cal.dat v(done) v(locked_a) v(tclk_a) v(caldec) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .endc
 .end

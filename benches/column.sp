@@ -16,7 +16,8 @@ save v(col) v(dech) v(decl) v(caldec) v(first) v(cds) v(done) v(locked_a) v(tclk
 + i(vvdd) i(vvcm) i(vvrefp) i(vvrefn) i(vvcalp) i(vvcaln) i(vvpix)
 stop when v(done) > 0.6
 * start from zero: the switched-capacitor nodes have no DC operating point
-tran 1n 130u 0 5n uic
+* Steps of at most 2 ns: Newton diverged on 5 ns steps across the DTC edge and the strobes.
+tran 1n 130u 0 2n uic
 wrdata column.dat v(col) v(dech) v(decl) v(caldec) v(first) v(cds) v(done) v(locked_a) v(tclk_a) v(cal)
 + v(xcol.stb) v(xcol.topan) v(xcol.topap) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + i(vvdd) i(vvcm) i(vvrefp) i(vvrefn) i(vvcalp) i(vvcaln) i(vvpix)

@@ -19,7 +19,7 @@ option method=trap reltol=1e-4 abstol=1e-10
 save v(col) v(cds) v(done) v(xcol.topan) v(xcol.topap) v(xcol.stop)
 + v(xcol.b_p1) v(xcol.b_n1) v(xcol.b_tp) v(xcol.b_tn) v(xcol.vcmi) v(xcol.vbn)
 stop when v(done) > 0.6
-tran 1n 9u 0 5n uic
+tran 1n 9u 0 2n uic
 let half = vddc / 2
 
 * sampling edges and the transfer-0 DTC edge of each row

@@ -44,4 +44,18 @@ xbn1 decb il vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.
 xbn2 decb dec vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
 xbp1 sdecb il vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
 xbp2 decb dec sdecb vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
+
+* estimated wiring inside the cell
+cwtail tail vss 1f
+cwrtail rtail vss 1f
+cwxl xl vss 1f
+cwxr xr vss 1f
+cwoutl outl vss 1f
+cwoutr outr vss 1f
+cwil il vss 1f
+cwir ir vss 1f
+cwsdec sdec vss 0.5f
+cwsdecb sdecb vss 0.5f
+cwdec dec vss 2f
+cwdecb decb vss 1f
 .ends

@@ -118,6 +118,9 @@ def main():
             raise MeasureError("the run ended before the row timing reported done")
         print(f"max_error_lsb = {worst(errors):.4f}")
         print(f"power_uw = {power(data, vdd, rows[0][0], done[0]) * 1e6:.4f}")
+        # the sink's share once more, at the 3.3 V pixel supply that feeds it on a chip
+        sink = {"sink": (3.3, [-i for i in data["i(vvpix)"]])}
+        print(f"sink_power_3v3_uw = {average_power(data['time'], sink, rows[0][0], done[0]) * 1e6:.4f}")
     except MeasureError as error:
         print(f"column: no conversion figure: {error}", file=sys.stderr)
         failed += 1

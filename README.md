@@ -73,16 +73,23 @@ runs the calibration loop alone.
 
 A row lasts 3.62 us: a CDS window of 0.9 us and 8 cycles of 340 ns. In the CDS window the OTA inputs are
 held at vcmi and set A's Cs half 1 samples the column, the reset level on the negative side and the signal
-level on the positive side, by bottom-plate sampling. Set A's half 2 samples vrefp and vrefn. Cycle 0
-(transfer 0) amplifies with the two CDS-half bottom plates shorted together and half 2 crossed, which puts
-x = 0.4 V - CDS on the OTA output. Seven residue cycles of gain 2 follow, each with the DAC set from the
-previous decision. The eight decisions, weighted 64, 32, ... 1 and 1/2 LSB, give the code
-(`scripts/measure.py`, `assemble_code`).
+level on the positive side, by bottom-plate sampling. Set A's half 2 samples vrefp and vrefn. Twelve more
+replica diodes, fed through a resistor from vcm, hold vcmi for the window (OTA port `hold`, driven by cds),
+so the top-plate reference does not move between the two sampling edges while the column swings. The sink
+runs from its own filtered copy of vbn. Cycle 0 (transfer 0) amplifies with the two CDS-half bottom plates
+shorted together and half 2 crossed, which puts x = 0.4 V - CDS on the OTA output. Seven residue cycles of
+gain 2 follow, each with the DAC set from the previous decision. In the last cycle the row control `zero`
+opens the upper StrongARM's reference pair, so it decides at zero. The seven 1.5-bit decisions d, weighted
+64, 32, ... 1 LSB, and the last bit give the code 128 - sum(w d) - last (`scripts/measure.py`,
+`assemble_code`), so every code transition falls on a whole LSB of CDS.
 
 Each cycle starts with a reset of 20 ns (clk high). Both sets leave the OTA, the inputs are shorted to
 vcmi for about 5 ns and the outputs to each other, the DAC plates are set, and the amplifying set is
-connected. Amplification starts when clk falls, which also starts the DTC. At the DTC edge the tracking
-set's top plates open; 3 ns later its bottom plates open and the sub-ADC strobes.
+connected 1.5 ns after the input reset ends. Amplification starts when clk falls, which also starts the
+DTC. At the DTC edge the tracking set's top plates open, 3 ns later its bottom plates, and 1.7 ns after
+that the sub-ADC strobes. From the fall of cds the phase generator holds the resets and keeps every
+tracking, sampling and amplify line off until the input reset of cycle 0 ends, whatever sela held before,
+and it latches sela only while neither set is connected.
 
 After every 8th row a calibration trial of 7 cycles (2.38 us) runs, so 8 rows and a trial take 31.3 us.
 

@@ -19,3 +19,13 @@ the DTC edges of the first calibration trial differed by up to 1.1 mV, mostly be
 by up to 1 ns, which calibration absorbs. `reltol=5e-4` moved the residues by up to 4 mV and was not
 taken. The bench is still far over the plan's 20 minutes for the longest run; the CPU time of each
 bench is recorded in the README.
+
+## Tolerance against reltol=1e-4
+The front-end bench (three rows cut after transfer 0, 9 us, tt_1v20_27c, the circuits of this version)
+was run at reltol=1e-4 and 3e-4. The transfer-0 output x moved by 1.1 mV for the dark row and 2.5 mV for
+the full-scale row (0.35 and 0.8 LSB), and the DTC edges by 0.5 and 1.0 ns; reltol=3e-5 moved the dark
+row's x by 1.1 mV against 1e-4 in an earlier deck. So 3e-4 does not meet the plan's 0.1 LSB, and the
+column figures carry that much numerical uncertainty. reltol=1e-4 took 2.7 times the CPU of 3e-4 in
+the front-end bench and about 2.2 times in the column deck (68 against 31 CPU-s a simulated us), which
+would put the column run near two CPU-hours. The column run stays at 3e-4 for now; the front-end bench,
+which is short, runs at 1e-4.

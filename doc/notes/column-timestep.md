@@ -39,6 +39,22 @@ calibration comparator removed, or with the four Cf-to-vcm switches removed, tha
 without a stop, so a small change anywhere moves or removes the stop and no single block is shown to
 cause it yet.
 
+## Circuit attempts
+The diagnostic ngspice (restarting a failed Newton attempt from the last accepted solution) counts every
+failed attempt, each a possible stop of the installed ngspice. Counts are for the column deck at
+tt_1v20_27c, trap, reltol=3e-4.
+
+| Deck | Failed attempts | Installed ngspice |
+|---|---|---|
+| first landing, 0 to 20 us | 18 (0.9 a us; 9 in the first 12 us) | stops at 10.8 us |
+| attempt 1: rebuilt phase generator (two-high stacks, wired internal nets, post-DTC edges spread over 4.7 ns), OTA replicas within the rails at a cold start, m banks, sink on its own bias, 0 to 12 us | 2 | stops at 17.6 us |
+
+The attempt-1 stop was traced with NG_DIAG_T0 and NG_DIAG_T1. A 5 ns step crossed the DTC's own
+output edge: doneb fell from 1.08 to 0.21 V in the first iteration, and in the second the linearized
+output inverter drove the stop line to 7.1 V, which pushed the phase generator's lines (topb to -3.9 V)
+before the attempt converged in 17 iterations under the diagnostic build. The same step across the
+strobe was seen in the phase generator's own trace (doc/notes/phasegen-newton.md).
+
 ## Open
 The cause is not settled, so the column and calibration rows stay in `signoff/pending` as not measured
 until a run completes. None of the option changes removes the stop; they only move it. The next step is a check of each
