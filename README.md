@@ -75,8 +75,8 @@ A row lasts 3.62 us: a CDS window of 0.9 us and 8 cycles of 340 ns. In the CDS w
 held at vcmi and set A's Cs half 1 samples the column, the reset level on the negative side and the signal
 level on the positive side, by bottom-plate sampling. Set A's half 2 samples vrefp and vrefn. Twelve more
 replica diodes, fed through a resistor from vcm, hold vcmi for the window (OTA port `hold`, driven by cds),
-so the top-plate reference does not move between the two sampling edges while the column swings. The sink
-runs from its own filtered copy of vbn. Cycle 0 (transfer 0) amplifies with the two CDS-half bottom plates
+so the top-plate reference does not move between the two sampling edges while the column swings. Cycle 0
+(transfer 0) amplifies with the two CDS-half bottom plates
 shorted together and half 2 crossed, which puts x = 0.4 V - CDS on the OTA output. Seven residue cycles of
 gain 2 follow, each with the DAC set from the previous decision. In the last cycle the row control `zero`
 opens the upper StrongARM's reference pair, so it decides at zero. The seven 1.5-bit decisions d, weighted
