@@ -15,3 +15,10 @@ residues of each cycle were not saved in this run.
 ## Next
 Rerun one row at ff_1v32_70c with the OTA outputs saved, and compare the residue of each cycle with
 r(k) = 2 r(k-1) - 0.4 d(k-1).
+
+## Later
+Two causes were found. The phase generator released the resets and connected set A's tracking and
+amplify switches in the 10 ns between the fall of cds and the first clk, which overwrote the CDS sample
+(doc/notes/phasegen-row-start.md, fixed). With that fixed, the sub-ADC thresholds still grow to 0.2 V
+and more because the OTA output common mode sits below vcm in the residue cycles
+(doc/notes/subadc-common-mode.md, open).
