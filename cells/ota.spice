@@ -36,9 +36,9 @@ xdecap vcmi vss cap_cmim w=12u l=12u  $ about 220 fF against top-plate kicks
 * from vcm, which no bias line shares; outside the window they carry none.
 xhold_r vcm hres vss rhigh w=0.5u l=24u  $ about 79 kOhm: 2.4 uA from vcm at tt, 200 nA a diode
 xhold_s hres hold vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ switch at 0.4 V, a few kOhm against 79
-xhold_in vcmi vcmi hrs vss sg13_lv_nmos w=0.5u l=2u m=12 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ twelve copies of xrep_in
-xhold_tail hrs vcmi hsnk vss sg13_lv_nmos w=0.15u l=4u m=12 as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ twelve copies of xrep_tail
-xhold_sn hsnk hold vss vss sg13_lv_nmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u  $ switch, under 1 mV at 2.4 uA
+xhold_d vcmi hold hdrn vss sg13_lv_nmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u  $ switch, a few mV at 2.4 uA; open, the diodes pull hdrn to vss
+xhold_in hdrn vcmi hrs vss sg13_lv_nmos w=0.5u l=2u m=12 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ twelve copies of xrep_in
+xhold_tail hrs vcmi vss vss sg13_lv_nmos w=0.15u l=4u m=12 as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ twelve copies of xrep_tail
 
 * vcasn, self-cascode replica of the NMOS cascode
 * The bottom devices were 0.5 um wide and 18 to 75 um long; their channel charge drove cx and rs to

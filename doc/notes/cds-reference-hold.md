@@ -25,3 +25,10 @@ review's bench, but the resistor current does not follow the twelve diodes acros
 -60 mV (ss_1v08_0c) and +83 mV (ff_1v32_70c) from its level outside the window, which moves the
 transfer-0 gain by +2.0 % and -4.8 % (2.4 and 5.7 LSB at the dark end). At tt_1v20_27c it is +2 mV.
 The current must come from the bias instead, from PMOS units whose gates do not kick the shared vbp.
+
+## Floating nodes with the hold off
+With the switches at vcmi and at the foot of the twelve diodes, the nodes between them floated while
+the hold was off, and the cmfb bench's operating point failed at ss_1v08_0c (gmin and source stepping
+both failed), so the bench printed no phase margin. The second switch now sits between vcmi and the
+diodes' drain, and the open diodes pull that node to vss. The cmfb bench then gives 92.6, 92.7 and
+93.1 degrees at ss_1v08_0c, tt_1v20_27c and ff_1v32_70c.

@@ -48,6 +48,11 @@ tt_1v20_27c, trap, reltol=3e-4.
 |---|---|---|
 | first landing, 0 to 20 us | 18 (0.9 a us; 9 in the first 12 us) | stops at 10.8 us |
 | attempt 1: rebuilt phase generator (two-high stacks, wired internal nets, post-DTC edges spread over 4.7 ns), OTA replicas within the rails at a cold start, m banks, sink on its own bias, 0 to 12 us | 2 | stops at 17.6 us |
+| attempt 2: as attempt 1, with wired StrongARM internal nets and steps of at most 2 ns, whole run (about 96 us) | 30 (0.31 a us) | stops at 94.55 us, in the last row |
+| attempt 3: as attempt 2, with steps of at most 1 ns | not counted | stops at 94.89 us, in the last row |
+
+The same deck ran to its end at ss_1v08_0c with the attempt-1 circuit (5 ns steps), so a stop is not
+certain at every corner. Attempt 3 took 62 CPU-minutes against 48 for attempt 2.
 
 The attempt-1 stop was traced with NG_DIAG_T0 and NG_DIAG_T1. A 5 ns step crossed the DTC's own
 output edge: doneb fell from 1.08 to 0.21 V in the first iteration, and in the second the linearized
@@ -56,7 +61,9 @@ before the attempt converged in 17 iterations under the diagnostic build. The sa
 strobe was seen in the phase generator's own trace (doc/notes/phasegen-newton.md).
 
 ## Open
-The cause is not settled, so the column and calibration rows stay in `signoff/pending` as not measured
-until a run completes. None of the option changes removes the stop; they only move it. The next step is a check of each
-floating island (tracking set, DTC code capacitors, calibration storage) in a short bench that stops
-at the same point, for example the first DTC edge after a cold start at ss_1v08_0c (0.39 us).
+The three circuit attempts cut the failed attempts a simulated microsecond to a third, and the run now
+reaches its last row, but the installed ngspice still stops at tt_1v20_27c. The column rows stay in
+`signoff/pending` with a reason that starts with 'tool:'. The front-end bench, which runs the CDS
+window and transfer 0 of three rows on the same cells, and the block benches stand in. The remaining
+failed attempts sit at the DTC's own output edge and the StrongARM regeneration, where a fast gate
+switches inside one step.
