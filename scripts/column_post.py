@@ -71,13 +71,17 @@ NAMES = ["v(col)", "v(dech)", "v(decl)", "v(first)", "v(cds)", "v(done)", "v(loc
 
 
 def calibration(data, threshold):
-    """Trials to lock, lock code and dither over every trial after lock, the ramp's own included."""
+    """Trials to lock, lock code, and the dither over every trial after lock (the ramp's own included).
+
+    The dither is None when fewer than eight trials follow the lock.
+    """
     codes, locked = trial_codes(data, threshold)
     print(f"column: {len(codes)} calibration trials, codes {codes}")
     trials, lock_code, excursion = lock_statistics(codes, locked)
     after = len(codes) - trials
     if after < 8:
-        raise MeasureError(f"only {after} trials after lock, dither needs eight")
+        print(f"column: only {after} trials after lock, the dither needs eight", file=sys.stderr)
+        excursion = None
     return trials, lock_code, excursion
 
 
@@ -98,7 +102,8 @@ def main():
         trials, lock_code, excursion = calibration(data, threshold)
         print(f"lock_code = {lock_code}")
         print(f"lock_trials = {trials}")
-        print(f"dither_codes = {excursion}")
+        if excursion is not None:
+            print(f"dither_codes = {excursion}")
     except MeasureError as error:
         print(f"column: no calibration figure: {error}", file=sys.stderr)
         failed += 1

@@ -195,6 +195,13 @@ class TrialCodes(unittest.TestCase):
         codes_read, _ = trial_codes(synthetic_trials([64, 1], 1), 0.6)
         self.assertEqual(codes_read, [64, 1])
 
+    def test_column_calibration_figures(self):
+        print("column calibration: lock without enough trials for the dither, then with")
+        short = synthetic_trials([96, 80, 72, 68, 70, 71, 70, 72, 71], 6)
+        self.assertEqual(column_post.calibration(short, 0.6), (6, 71, None))
+        long = synthetic_trials([96, 80, 72, 68, 70, 71, 70, 72, 71, 70, 71, 71, 73, 71], 6)
+        self.assertEqual(column_post.calibration(long, 0.6), (6, 71, 2))
+
     def test_missing_vector_fails(self):
         data = synthetic_trials([64, 96], 1)
         del data["v(c3)"]
