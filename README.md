@@ -21,38 +21,47 @@ references and a calibration comparator, so no replica can mismatch.
 
 ## Results
 
-The figures come from the CI run of commit 1e40b39 (`signoff run signoff/allset.toml`), whose circuits
-and benches this version keeps. Each is a schematic figure (transistors with estimated wire loads),
-because no layout is drawn yet. Every row not met, not measured or not built is listed in
-`signoff/pending`.
+The figures come from a run of `.ci/run` in a clean clone of commit 8ef7b7c (`signoff run
+signoff/allset.toml`, 55 minutes on 8 cores, 172 CPU-minutes). Each is a schematic figure (transistors
+with estimated wire loads), because no layout is drawn yet. After that run the hold diodes of the OTA
+were switched at their drain instead of their foot, because the cmfb bench's operating point failed at
+ss_1v08_0c with nodes floating there, and the column post-processing now prints the lock figures even
+when too few trials follow the lock for the dither. The cmfb figure at ss_1v08_0c comes from `signoff
+sim` on the final commit. Every row not met, not measured or not built is listed in `signoff/pending`.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|---|
-| Largest code error of 16 conversions (column) | 1.0 LSB at tt, 1.5 LSB at every corner | not measured: run stopped at 10.8 us | not measured: run stopped at 12.9 us | 97.3 LSB: calibration stayed at code 127 and the codes do not follow the CDS |
-| Column power (column) | 11 uW at tt (stretch 7 uW) | not measured | | 13.3 uW (not the row's corner) |
-| Trials to lock (cal) | 40 | not measured: run stopped at 27.5 us | 9 | not locked: code stayed at 127 |
-| Dither after lock (cal) | 1 code | not measured | 1 | not locked |
+| Largest code error of 16 conversions (column) | 1.0 LSB at tt, 1.5 LSB at every corner | 14.0 LSB | 9.05 LSB | not measured: ngspice stopped at 43.1 us |
+| Column power (column) | 11 uW at tt (stretch 7 uW) | 9.36 uW (sink at 3.3 V: 2.65 uW) | 7.30 uW (not the row's corner) | |
+| Trials to lock (column) | 40 | 10 (code 105), read from the record | 10 (code 105), read from the record | |
+| Dither after lock (column) | 1 code | not measured: three trials after lock, eight needed | same | same |
+| Transfer-0 error of a full-scale pixel, 1 pF (frontend) | 0.8 mV | 2.41 mV | 4.02 mV | 3.60 mV |
 | Cal comparator offset after auto-zero, mean and 3 sigma of 20 samples (calcomp) | +/-2 mV | -1.67 to 1.50 mV | -0.88 to 0.86 mV | -4.62 to 3.96 mV (19 of 20 samples ran) |
 | MDAC loop phase margin (loop) | 55 deg | 90.6 deg | 90.8 deg | 90.7 deg |
-| CMFB loop phase margin (cmfb) | 45 deg | 93.4 deg | 93.6 deg | 93.5 deg |
-| Start-up to output common mode within 25 mV (startup) | 2 us | 1.76 us | 1.72 us | 1.45 us |
+| CMFB loop phase margin (cmfb) | 45 deg | 94.1 deg | 92.6 deg (final commit) | 94.5 deg |
+| Start-up to output common mode within 25 mV (startup) | 2 us | 1.77 us | 1.72 us | 1.49 us |
 | Column settling at 1 pF, full-scale pixel (cds) | 0.8 mV | 0.17 mV | 0.24 mV | 0.20 mV |
-| Input reset to amplify gap (phasegen) | 1 ns | 1.96 ns | 2.98 ns | 1.53 ns |
-| Sink off after the signal top plate opens (phasegen) | 10 ns | 17.2 ns | 27.8 ns | 12.9 ns |
+| Line excursion at the row start, sela left either way (phasegen) | 0.1 V | 4.5 mV | 3.6 mV | 5.0 mV |
+| Input reset to amplify gap (phasegen) | 1 ns | 1.79 ns | 2.56 ns | 1.53 ns |
+| Sink off after the signal top plate opens (phasegen) | 10 ns | 24.3 ns | 25.8 ns | 24.1 ns |
 | DTC delay at code 127 (dtc) | 300 ns | 253 ns | 263 ns | 220 ns |
-| Interstage gain at quarter and full scale (gain) | 2.000 +/- 0.015 | not built | not built | not built |
+| Interstage gain at quarter and full scale (column) | 2.000 +/- 0.015 | not built | not built | not built |
 | DNL, missing codes, SNDR, model agreement (model) | | not built | not built | not built |
 | Loop filter bench and flow | | not built | | |
 
-In the same run the MDAC loop gain is 39.0, 39.3 and 36.1 dB at the three corners, with an OTA gain of
-51.8, 51.9 and 50.8 dB. The DTC's t0 is 124.9, 127.8 and 114.2 ns, with 1.010, 1.064 and 0.831 ns a
-code and a DNL within 0.08 LSB. The phase generator draws 2.8 uW at typical with its 40 fF test loads,
-against a budget of 1 uW for the generator and its drivers.
+In the same run the MDAC loop gain is 39.2, 39.1 and 36.0 dB at the three corners, with an OTA gain of
+52.0, 51.7 and 51.5 dB. The DTC's t0 is 124.9, 127.8 and 114.2 ns, with 1.010, 1.064 and 0.831 ns a
+code and a DNL within 0.09 LSB. The phase generator draws 1.45, 1.13 and 2.04 uW with its switch loads
+(0.55, 0.39 and 0.99 uW without), against a budget of 1 uW. In the front-end bench vcmi moves by at most
+0.26 mV between the two sampling edges, and vbn is 5.0 to 6.8 mV low at the start of transfer 0 because
+of the sink's turn-off.
 
-The column is not yet working. Its bench stops with ngspice's "Timestep too small" at tt_1v20_27c and
-ss_1v08_0c (doc/notes/column-timestep.md). At ff_1v32_70c the calibration cannot reach a gain of 2 within
-the DTC's range (doc/notes/column-lock-code.md), and the 16 codes of that run do not follow the CDS
-(doc/notes/column-conversion-ff.md). `make typ` therefore does not yet print sixteen valid codes.
+The column does not convert yet. The installed ngspice stops the column run with "Timestep too small"
+at ff_1v32_70c (43.1 us), while the tt and ss runs reached their end (doc/notes/column-timestep.md); it
+stopped three other versions of the tt run in their last row. The codes miss by up to 14.0 LSB at tt
+because the sub-ADC thresholds grow to 0.2 V and more because the OTA output common mode sits about
+60 mV below vcm in the residue cycles (doc/notes/subadc-common-mode.md). `make typ` prints sixteen codes,
+but they are not yet valid.
 
 ## Getting started
 
@@ -139,21 +148,23 @@ reaches the DTC through dac_bridges and the DTC's own input inverters.
 
 | Bench | Deck | Runs in CI | CPU in the CI run | Prints |
 |---|---|---|---|---|
-| column | `benches/column.sp`, `scripts/column_post.py` | 3 corners | 6 min (tt, stopped), 7 min (ss, stopped), 58 min (ff) | code_NN, max_error_lsb, power_uw |
-| cal | `benches/cal.sp`, `scripts/cal_post.py` | 3 corners | 14 min (tt, stopped), 24 min (ss), 48 min (ff, stopped) | lock_trials, dither_codes, lock_code |
-| calcomp | `benches/calcomp.sp` | 20 samples at 3 corners | 23 min in all, under 1 min a sample | offset_mv (worst of the three stored inputs) |
+| column | `benches/column.sp`, `scripts/column_post.py` | 3 corners | about 50 min (tt), 49 min (ss), 25 min (ff, stopped at 43.1 us) | code_NN, max_error_lsb, power_uw, sink_power_3v3_uw, lock_trials, lock_code |
+| frontend | `benches/frontend.sp` | 3 corners | about 9 min each (reltol 1e-4) | t0_error_mv, t0_gain, droop and vbn figures |
+| calcomp | `benches/calcomp.sp` | 20 samples at 3 corners | about 23 min in all | offset_mv (worst of the three stored inputs) |
 | loop | `benches/loop.sp` | 3 corners | about 0.1 min each | phase_margin_deg, a0_db, loop_gain_db |
 | cmfb | `benches/cmfb.sp` | 3 corners | under 0.1 min each | phase_margin_deg |
 | startup | `benches/startup.sp` | 3 corners and the planted fault | 0.2 min each | settle_us |
 | cds | `benches/cds.sp` | 3 corners | under 0.1 min each | settle_error_mv, settle_error_1pf_mv |
-| phasegen | `benches/phasegen.sp` | 3 corners | 0.9 min each | rsti_to_amp_ns, sink_delay_ns, power_uw |
+| phasegen | `benches/phasegen.sp` | 3 corners | about 3 min each | rsti_to_amp_ns, sink_delay_ns, row_start_glitch_v, power_uw |
 | dtc | `benches/dtc.sp` | 3 corners | 0.9 min each | t0_ns, tlsb_ns, range_ns, dnl_max |
-| ota_step, strongarm, lf_cosim | `benches/*.sp` | not in CI (no row); `signoff sim` | | tau_ns, trip_mv, lock_trials |
+| cal, ota_step, strongarm, lf_cosim | `benches/*.sp` | not in CI (no row); `make cal` and `signoff sim` | | lock_trials, tau_ns, trip_mv |
 
-CPU times are the wall times of the single-threaded runs in the CI run on 8 cores, read from the run
-folders' time stamps, so they include some waiting for a core. The whole CI run took 68 minutes. The column bench is far over the plan's
-20 minutes for the longest run: it simulates about 90 us of a circuit of about 580 transistors, at 30 to
-40 s of CPU a simulated microsecond (doc/notes/column-simulation-time.md).
+CPU times are read from the run folders' time stamps and the processes' CPU clocks in the CI run on 8
+cores. The whole run took 55 minutes and 172 CPU-minutes. The column run simulates about 95 us of a
+circuit of about 560 transistors at about 30 CPU-s a simulated microsecond with reltol=3e-4, close to
+its 60-minute budget. reltol=1e-4 would cost 2.2 times as much, and 3e-4 moves the residues by 0.35 to
+0.8 LSB against it (doc/notes/column-simulation-time.md). The front-end bench runs three rows of the
+column in its own mode of the row timing (mode 2), cut after transfer 0.
 
 ## Open items
 
