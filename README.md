@@ -27,7 +27,9 @@ with estimated wire loads), because no layout is drawn yet. After that run the h
 were switched at their drain instead of their foot, because the cmfb bench's operating point failed at
 ss_1v08_0c with nodes floating there, and the column post-processing now prints the lock figures even
 when too few trials follow the lock for the dither. The cmfb figure at ss_1v08_0c comes from `signoff
-sim` on the final commit. Every row not met, not measured or not built is listed in `signoff/pending`.
+sim` on the final commit. A second run of `.ci/run` on the final circuits gave the front-end figures
+marked final, and there the installed ngspice stopped the tt column run at 39.2 us and the ff one at
+42.8 us. Every row not met, not measured or not built is listed in `signoff/pending`.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|---|
@@ -35,7 +37,7 @@ sim` on the final commit. Every row not met, not measured or not built is listed
 | Column power (column) | 11 uW at tt (stretch 7 uW) | 9.36 uW (sink at 3.3 V: 2.65 uW) | 7.30 uW (not the row's corner) | |
 | Trials to lock (column) | 40 | 10 (code 105), read from the record | 10 (code 105), read from the record | |
 | Dither after lock (column) | 1 code | not measured: three trials after lock, eight needed | same | same |
-| Transfer-0 error of a full-scale pixel, 1 pF (frontend) | 0.8 mV | 2.41 mV | 4.02 mV | 3.60 mV |
+| Transfer-0 error of a full-scale pixel, 1 pF (frontend) | 0.8 mV | 2.41 mV (2.18 mV final) | 4.02 mV (2.72 mV final) | 3.60 mV (3.50 mV final) |
 | Cal comparator offset after auto-zero, mean and 3 sigma of 20 samples (calcomp) | +/-2 mV | -1.67 to 1.50 mV | -0.88 to 0.86 mV | -4.62 to 3.96 mV (19 of 20 samples ran) |
 | MDAC loop phase margin (loop) | 55 deg | 90.6 deg | 90.8 deg | 90.7 deg |
 | CMFB loop phase margin (cmfb) | 45 deg | 94.1 deg | 92.6 deg (final commit) | 94.5 deg |
