@@ -38,7 +38,7 @@ vrstb rstb 0 {vdd}
 
 xbias ibias vbn vbp vdd vss bias
 xota inp_g inn_g outp outn cm_g vcmi vcm vss vbn vbp vdd vss ota
-xcmfb outp outn vcm cm_f rst rstb vbn vbp vdd vss cmfb
+xcmfb outp outn vcm cm_f rst vss vbn vbp vdd vss cmfb
 
 * amplifying set A, d = 0: one Cs half on each reference
 xa_p1 a_tp a_p1 units6

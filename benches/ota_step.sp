@@ -53,7 +53,7 @@ rdac_n2 dac_n2_s dac_n2 1k
 
 xbias ibias vbn vbp vdd vss bias
 xota inp_g inn_g outp outn cmfb vcmi vcm vss vbn vbp vdd vss ota
-xcmfb outp outn vcm cmfb rst rstb vbn vbp vdd vss cmfb
+xcmfb outp outn vcm cmfb rst vss vbn vbp vdd vss cmfb
 
 * amplifying set A, d = 0: one Cs half on each reference
 xa_p1 a_tp a_p1 units6
@@ -100,9 +100,9 @@ xload_n outn vss cap_cmim w=3.6u l=3.6u
 vshort_p inn_g inn_f 0
 vshort_n inp_g inp_f 0
 
-* The CMFB gate floats in the operating point. Start it at the level that the loads need,
-* fitted to the operating points at the three corners, so the output common mode and vcmi
-* have settled by the measured cycle.
+* The CMFB gate floats in the operating point. Start it near the level that the loads need
+* (fitted to the operating points of an earlier load split, within about 30 mV now), so the
+* output common mode and vcmi have settled by the measured cycle.
 .ic v(cmfb)={0.658 + 1.54*(vdd - 1.08)}
 
 .control

@@ -46,7 +46,7 @@ brstib rstib 0 v=v(vdd)*(1-v(clki))
 
 xbias ibias vbn vbp vdd vss bias
 xota inp_g inn_g outp outn cmfb vcmi vcm vss vbn vbp vdd vss ota
-xcmfb outp outn vcm cmfb rst rstb vbn vbp vdd vss cmfb
+xcmfb outp outn vcm cmfb rst vss vbn vbp vdd vss cmfb
 
 * amplifying set A, d = 0: one Cs half on each reference
 xa_p1 a_tp a_p1 units6

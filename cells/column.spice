@@ -16,7 +16,7 @@ xswitches a_tp a_tn a_p1 a_n1 a_p2 a_n2 a_fp a_fn b_tp b_tn b_p1 b_n1 b_p2 b_n2 
 
 * amplifier
 xota inp inn outp outn cmfb vcmi vcm cds vbn vbp vdd vss ota
-xcmfb outp outn vcm cmfb rsto rstob vbn vbp vdd vss cmfb
+xcmfb outp outn vcm cmfb rsto stop vbn vbp vdd vss cmfb
 
 * sub-ADC: thresholds of +0.1 V and -0.1 V from vcal, crossed for the lower one
 * The upper one decides at zero in the last cycle, so every code transition falls on a whole LSB.

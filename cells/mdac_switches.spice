@@ -182,4 +182,30 @@ xbd2nsp b_n2 b_sb vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd
 * transfer 0: set A's CDS half shorted side to side, so the input common mode does not follow the signal
 xshn a_p1 sht a_n1 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xshp a_p1 shtb a_n1 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* estimated wiring inside the decoder: about 10 um of Metal1 a gate output, diffusion and a
+* via on each stack node; it also keeps a decision from crossing three gates within one time step
+cw_dlg_x dlg_x vss 1f
+cw_dlg_y dlg_y vss 1f
+cw_dhg_x dhg_x vss 1f
+cw_dhg_y dhg_y vss 1f
+cw_apg_x apg_x vss 1f
+cw_aqg_x aqg_x vss 1f
+cw_arg_x arg_x vss 1f
+cw_asg_x asg_x vss 1f
+cw_bpg_x bpg_x vss 1f
+cw_bqg_x bqg_x vss 1f
+cw_brg_x brg_x vss 1f
+cw_bsg_x bsg_x vss 1f
+cw_dlb dlb vss 2f
+cw_dhb dhb vss 2f
+cw_dl dl vss 2f
+cw_dh dh vss 2f
+cw_a_pb a_pb vss 1f
+cw_a_qb a_qb vss 1f
+cw_a_rb a_rb vss 1f
+cw_a_sb a_sb vss 1f
+cw_b_pb b_pb vss 1f
+cw_b_qb b_qb vss 1f
+cw_b_rb b_rb vss 1f
+cw_b_sb b_sb vss 1f
 .ends

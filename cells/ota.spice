@@ -18,11 +18,12 @@ xtail_n sn vbn vss vss sg13_lv_nmos w=1u l=2u m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6
 xcasc_p_p outp vcasp up vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ weak inversion, density of the vcasp replica
 xcasc_p_n outn vcasp un vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ weak inversion, density of the vcasp replica
 
-* loads, seven units a side
-xload_pc up cmfb vdd vdd sg13_lv_pmos w=2u l=2u m=5 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 5 units on the CMFB gate, keeps the common-mode offset within 8 mV
-xload_pb up vbp vdd vdd sg13_lv_pmos w=2u l=2u m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 2 units at vbp: 7 a side against 8 tails at their own drain voltages
-xload_nc un cmfb vdd vdd sg13_lv_pmos w=2u l=2u m=5 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 5 units on the CMFB gate, keeps the common-mode offset within 8 mV
-xload_nb un vbp vdd vdd sg13_lv_pmos w=2u l=2u m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 2 units at vbp: 7 a side against 8 tails at their own drain voltages
+* loads, seven units a side: three small ones on the CMFB gate keep the cmfb node light against
+* the CMFB capacitors, four matched units at vbp carry the rest
+xload_pc up cmfb vdd vdd sg13_lv_pmos w=1u l=1u m=3 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit W/L in a quarter of the area: 3 units on cmfb, gate load small against the 28 fF CMFB capacitors
+xload_pb up vbp vdd vdd sg13_lv_pmos w=2u l=2u m=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 4 units at vbp: 7 a side against 8 tails at their own drain voltages; large for matching
+xload_nc un cmfb vdd vdd sg13_lv_pmos w=1u l=1u m=3 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ unit W/L in a quarter of the area: 3 units on cmfb, gate load small against the 28 fF CMFB capacitors
+xload_nb un vbp vdd vdd sg13_lv_pmos w=2u l=2u m=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 4 units at vbp: 7 a side against 8 tails at their own drain voltages; large for matching
 
 * vcmi replica, self-cascode over a narrow long device
 xrep_load vcmi vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, 200 nA

@@ -146,7 +146,7 @@ xstbdn strobe_ramp stop_ramp vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0
 xstbin strobe_b strobe_ramp vss vss sg13_lv_nmos w=0.15u l=1.6u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ long gate on the slow edge: ramp capacitance, little crowbar current
 xstbip strobe_b strobe_ramp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ fast edge, clears the strobe
 xstbn stb strobe_b vss vss sg13_lv_nmos w=0.25u l=0.13u as=0.075p ad=0.075p ps=1.1u pd=1.1u  $ 17 fF of comparator clock gates and wiring
-xstbp stb strobe_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ 17 fF of comparator clock gates and wiring
+xstbp stb strobe_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ weak: the strobe rises over about 1 ns into 21 fF, as in the StrongARM bench, so a decision spreads over several time steps
 
 * strobe and auto-zero the cal comparator at the DTC edge
 xstbcbn1 stbc_b stop stbc_b_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ two in series

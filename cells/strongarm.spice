@@ -31,19 +31,19 @@ xcxr xr stb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6
 * Inverters isolate the latch nodes from the SR gates, whose input load depends on the held state
 * and would otherwise give the comparator hysteresis.
 xil il outl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; equal, state-independent load on both latch nodes
-xipl il outl vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; same
+xipl il outl vdd vdd sg13_lv_pmos w=0.15u l=0.26u as=0.045p ad=0.045p ps=0.9u pd=0.9u ; weak: il rises only once outl is near ground, so the SR latch never sees both inputs half set
 xir ir outr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; same
-xipr ir outr vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u ; same
+xipr ir outr vdd vdd sg13_lv_pmos w=0.15u l=0.26u as=0.045p ad=0.045p ps=0.9u pd=0.9u ; matched to xipl
 
 * output SR latch
-xdn1 dec ir vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; minimum NOR, drives the DAC logic
-xdn2 dec decb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
-xdp1 sdec ir vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; series pair twice the NMOS width
-xdp2 dec decb sdec vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
-xbn1 decb il vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; mirror of the dec gate
-xbn2 decb dec vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
-xbp1 sdecb il vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
-xbp2 decb dec sdecb vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
+xdn1 dec ir vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; NOR, drives the DAC logic; long gates and 8 fF lines: the latch flips in about 0.5 ns, over several time steps and not within one
+xdn2 dec decb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
+xdp1 sdec ir vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; series pair twice the NMOS width
+xdp2 dec decb sdec vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
+xbn1 decb il vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; mirror of the dec gate
+xbn2 decb dec vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
+xbp1 sdecb il vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
+xbp2 decb dec sdecb vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same
 
 * estimated wiring inside the cell
 cwtail tail vss 1f
@@ -56,6 +56,6 @@ cwil il vss 1f
 cwir ir vss 1f
 cwsdec sdec vss 0.5f
 cwsdecb sdecb vss 0.5f
-cwdec dec vss 2f
-cwdecb decb vss 1f
+cwdec dec vss 8f
+cwdecb decb vss 8f
 .ends

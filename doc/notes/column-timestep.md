@@ -50,6 +50,10 @@ tt_1v20_27c, trap, reltol=3e-4.
 | attempt 1: rebuilt phase generator (two-high stacks, wired internal nets, post-DTC edges spread over 4.7 ns), OTA replicas within the rails at a cold start, m banks, sink on its own bias, 0 to 12 us | 2 | stops at 17.6 us |
 | attempt 2: as attempt 1, with wired StrongARM internal nets and steps of at most 2 ns, whole run (about 96 us) | 30 (0.31 a us) | stops at 94.55 us, in the last row |
 | attempt 3: as attempt 2, with steps of at most 1 ns | not counted | stops at 94.89 us, in the last row |
+| ff_1v32_70c, with the CMFB refresh moved to the amplify phase (doc/notes/cmfb-refresh-phase.md), 0 to 12 us | 4 in the first 4.8 us (0.38, 2.90, 3.25, 4.76 us) | stops at 30.2 us (tt at 42.3 us and ss at 41.3 us with the first cut of that CMFB) |
+| attempt 4a: wiring capacitance on the decoder's internal nets (mdac_switches), ff, 0 to 12 us | 3 (1.82, 7.37, 7.71 us) | not run |
+| attempt 4b: as 4a, StrongARM SR latch at double length, low-threshold output inverters, strobe rising over about 1 ns, ff, 0 to 12 us | 3 (1.45, 1.82, 4.62 us) | stops at 12.2 us |
+| attempt 4c: as 4b, SR latch at l = 0.5 um with 8 fF on both outputs, ff, 0 to 12 us | 0 | see below |
 
 The same deck ran to its end at ss_1v08_0c with the attempt-1 circuit (5 ns steps), so a stop is not
 certain at every corner. Attempt 3 took 62 CPU-minutes against 48 for attempt 2.
@@ -59,6 +63,16 @@ output edge: doneb fell from 1.08 to 0.21 V in the first iteration, and in the s
 output inverter drove the stop line to 7.1 V, which pushed the phase generator's lines (topb to -3.9 V)
 before the attempt converged in 17 iterations under the diagnostic build. The same step across the
 strobe was seen in the phase generator's own trace (doc/notes/phasegen-newton.md).
+
+Each failure of the CMFB deck and of attempts 4a and 4b was traced with NG_DIAG_T0 and NG_DIAG_T1:
+in all of them a StrongARM decision and its SR latch flipped inside one step of 0.2 to 0.33 ns. The
+first iteration drove the comparator's tail to -1.3 V and its inverter outputs to -0.9 to -14 V, and the
+last 60 to 90 iterations cycled the SR latch output (dech, dechb or decl) between about 0.2 and 1.9 V:
+with 1 to 2 fF on a latch node, C/h (4 to 7 uS) was far below the latch's gm, so the step's implicit
+equation had several roots and Newton jumped between them. A few traces went on into the decoder
+(dlg_x to 12 V). In attempt 4c the latch's gm is a quarter and its nodes carry 8 fF, so C/h is about
+30 uS; the decision takes 2.0, 2.75 and 1.7 ns at tt, ss and ff in benches/strongarm.sp (was 0.9 to
+1.4 ns), within the 15 ns that the code read-out and the next cycle leave.
 
 ## Open
 The three circuit attempts cut the failed attempts a simulated microsecond to a third, and the run now

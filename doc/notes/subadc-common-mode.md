@@ -24,3 +24,10 @@ Hold the output common mode at vcm in the amplify phase (a CMFB whose level does
 gate, with sense and refresh capacitors large against the cmfb node), or give the sub-ADC references the
 output common mode instead of vcm, and hold the StrongARM bench to the common mode that the column
 produces.
+
+## Later
+The low level came mostly from the CMFB refreshing in the output reset, not from the load split:
+doc/notes/cmfb-refresh-phase.md. With the refresh moved to the amplify phase (its first version, with
+four refresh units), the common mode at the strobes sat 9 to 29 mV above vcm in the whole-row front-end
+copy and the tt thresholds were back at +/-0.094 V. The StrongARM bench still drives its inputs through 10 kOhm and 250 fF, lighter than the
+kick that the outputs take at the strobe in the column.
