@@ -21,27 +21,23 @@ references and a calibration comparator, so no replica can mismatch.
 
 ## Results
 
-The figures come from a run of `.ci/run` in a clean clone of commit 8ef7b7c (`signoff run
-signoff/allset.toml`, 55 minutes on 8 cores, 172 CPU-minutes). Each is a schematic figure (transistors
-with estimated wire loads), because no layout is drawn yet. After that run the hold diodes of the OTA
-were switched at their drain instead of their foot, because the cmfb bench's operating point failed at
-ss_1v08_0c with nodes floating there, and the column post-processing now prints the lock figures even
-when too few trials follow the lock for the dither. The cmfb figure at ss_1v08_0c comes from `signoff
-sim` on the final commit. A second run of `.ci/run` on the final circuits gave the front-end figures
-marked final, and there the installed ngspice stopped the tt column run at 39.2 us and the ff one at
-42.8 us. Every row not met, not measured or not built is listed in `signoff/pending`.
+The figures come from a run of `.ci/run` in a clean clone of commit 17dd305 (`signoff run
+signoff/allset.toml`, 38 minutes on 8 cores, 148 CPU-minutes). Each is a schematic figure (transistors
+with estimated wire loads), because no layout is drawn yet. The commits after it change only README,
+notes and `signoff/pending` text. Every row not met, not measured or not built is listed in
+`signoff/pending`.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|---|
-| Largest code error of 16 conversions (column) | 1.0 LSB at tt, 1.5 LSB at every corner | 14.0 LSB | 9.05 LSB | not measured: ngspice stopped at 43.1 us |
-| Column power (column) | 11 uW at tt (stretch 7 uW) | 9.36 uW (sink at 3.3 V: 2.65 uW) | 7.30 uW (not the row's corner) | |
-| Trials to lock (column) | 40 | 10 (code 105), read from the record | 10 (code 105), read from the record | |
+| Largest code error of 16 conversions (column) | 1.0 LSB at tt, 1.5 LSB at every corner | 1.47 LSB (0.65 LSB without the darkest row) | 1.71 LSB | not measured: ngspice stopped at 77.8 us |
+| Column power (column) | 11 uW at tt (stretch 7 uW) | 9.68 uW (sink at 3.3 V: 2.64 uW) | 7.52 uW (not the row's corner) | |
+| Trials to lock (column) | 40 | 9 (code 115) | 7 (code 117) | not measured |
 | Dither after lock (column) | 1 code | not measured: three trials after lock, eight needed | same | same |
-| Transfer-0 error of a full-scale pixel, 1 pF (frontend) | 0.8 mV | 2.41 mV (2.18 mV final) | 4.02 mV (2.72 mV final) | 3.60 mV (3.50 mV final) |
-| Cal comparator offset after auto-zero, mean and 3 sigma of 20 samples (calcomp) | +/-2 mV | -1.67 to 1.50 mV | -0.88 to 0.86 mV | -4.62 to 3.96 mV (19 of 20 samples ran) |
-| MDAC loop phase margin (loop) | 55 deg | 90.6 deg | 90.8 deg | 90.7 deg |
-| CMFB loop phase margin (cmfb) | 45 deg | 94.1 deg | 92.6 deg (final commit) | 94.5 deg |
-| Start-up to output common mode within 25 mV (startup) | 2 us | 1.77 us | 1.72 us | 1.49 us |
+| Transfer-0 error of a full-scale pixel, 1 pF (frontend) | 0.8 mV | 3.03 mV | 1.25 mV | 3.87 mV |
+| Cal comparator offset after auto-zero, mean and 3 sigma of 20 samples (calcomp) | +/-2 mV | within +/-2 mV | within +/-2 mV | -4.52 to 3.83 mV |
+| MDAC loop phase margin (loop) | 55 deg | 90.7 deg | 91.6 deg | 90.7 deg |
+| CMFB loop phase margin (cmfb) | 45 deg | 89.1 deg | 83.5 deg | 89.3 deg |
+| Start-up to output common mode within 25 mV (startup) | 2 us | 1.72 us | 1.04 us | 1.72 us |
 | Column settling at 1 pF, full-scale pixel (cds) | 0.8 mV | 0.17 mV | 0.24 mV | 0.20 mV |
 | Line excursion at the row start, sela left either way (phasegen) | 0.1 V | 4.5 mV | 3.6 mV | 5.0 mV |
 | Input reset to amplify gap (phasegen) | 1 ns | 1.79 ns | 2.56 ns | 1.53 ns |
@@ -51,19 +47,22 @@ marked final, and there the installed ngspice stopped the tt column run at 39.2 
 | DNL, missing codes, SNDR, model agreement (model) | | not built | not built | not built |
 | Loop filter bench and flow | | not built | | |
 
-In the same run the MDAC loop gain is 39.2, 39.1 and 36.0 dB at the three corners, with an OTA gain of
-52.0, 51.7 and 51.5 dB. The DTC's t0 is 124.9, 127.8 and 114.2 ns, with 1.010, 1.064 and 0.831 ns a
-code and a DNL within 0.09 LSB. The phase generator draws 1.45, 1.13 and 2.04 uW with its switch loads
-(0.55, 0.39 and 0.99 uW without), against a budget of 1 uW. In the front-end bench vcmi moves by at most
-0.26 mV between the two sampling edges, and vbn is 5.0 to 6.8 mV low at the start of transfer 0 because
-of the sink's turn-off.
+In the same run the MDAC loop gain is 39.1, 39.0 and 36.0 dB at the three corners, with an OTA gain of
+51.9, 51.6 and 51.5 dB; the common-mode loop gain is 50.7, 48.0 and 47.3 dB. The DTC's t0 is 124.9,
+127.8 and 114.2 ns, with 1.010, 1.064 and 0.831 ns a code and a DNL within 0.09 LSB. The phase generator
+draws 1.44, 1.13 and 2.03 uW with its switch loads (0.54, 0.38 and 0.98 uW without), against a budget of
+1 uW. In the front-end bench vbn is 4.3 to 6.2 mV low at the start of transfer 0 because of the sink's
+turn-off, and the transfer-0 gain at the DTC's reset code is 0.916, 0.927 and 0.837.
 
-The column does not convert yet. The installed ngspice stops the column run with "Timestep too small"
-at ff_1v32_70c (43.1 us), while the tt and ss runs reached their end (doc/notes/column-timestep.md); it
-stopped three other versions of the tt run in their last row. The codes miss by up to 14.0 LSB at tt
-because the sub-ADC thresholds grow to 0.2 V and more because the OTA output common mode sits about
-60 mV below vcm in the residue cycles (doc/notes/subadc-common-mode.md). `make typ` prints sixteen codes,
-but they are not yet valid.
+The column converts at tt_1v20_27c and ss_1v08_0c. At tt fifteen of the sixteen codes are within
+0.65 LSB; the darkest row (CDS 25 mV, 7.97 LSB) reads 6, 1.47 LSB off, about the 3.0 mV transfer-0
+error that the front-end bench shows (doc/notes/sink-own-bias.md). At ss the codes drift from +1.5 LSB
+at the dark end through 0.1 LSB to -1.6 LSB at the bright end, a slope of about 1.3 %. The installed
+ngspice still stops the ff run (77.8 us, in the conversion rows); the diagnostic build counted 3 failed
+Newton attempts in the first 28 us of the tt deck, against about one a microsecond at the first landing
+(doc/notes/column-timestep.md). Two changes made the column convert: the CMFB now refreshes in the
+amplify phase (doc/notes/cmfb-refresh-phase.md), so the sub-ADC thresholds are back at +/-0.094 V, and
+the StrongARM's output latch is slow enough for the simulator (doc/notes/column-timestep.md).
 
 ## Getting started
 
@@ -131,9 +130,9 @@ for each size beside the device. `cells/column.spice` instantiates them with a w
 | sampler | col, set bottom plates, vcalp vcaln, shr_b shs_b cala calb | column and vcal transmission gates |
 | mdac_caps | top and bottom plates of each half, set and side | 68 unit cap_cmim of 3 x 3 um |
 | mdac_switches | plates, OTA inputs and outputs, vcmi vcm vrefp vrefn, decisions, phases | DAC, reset, tracking and amplify switches and the DAC decoder |
-| ota | inp inn outp outn cmfb vcmi vbn vbp vdd vss | telescopic, degenerated NMOS pair, PMOS loads, vcmi and cascode replicas |
-| cmfb | outp outn vcm cmfb rst rstb vbn vbp vdd vss | switched-capacitor CMFB, refreshed in reset |
-| strongarm | inp inn refp refn stb dec decb vdd vss | sub-ADC comparator with output latch, used twice |
+| ota | inp inn outp outn cmfb vcmi vcm hold vbn vbp vdd vss | telescopic, degenerated NMOS pair, PMOS loads (three small units on cmfb), vcmi and cascode replicas, vcmi hold for the CDS window |
+| cmfb | outp outn vcm cmfb rst stop vbn vbp vdd vss | switched-capacitor CMFB: the refresh capacitors sense from the end of the reset to the DTC edge and are charged to vcm - vbp otherwise |
+| strongarm | inp inn refp refn zero stb dec decb vdd vss | sub-ADC comparator with a slow output SR latch, used twice; zero opens the reference pair for the last cycle |
 | calcomp | inp inn conn az stb en dec vbn vbp vdd vss | two auto-zeroed gain stages with output offset storage, StrongARM |
 | dtc | start c6..c0 stop vbn vbp vdd vss | current-starved ramp with binary cap_cmim loads, starved from vbn |
 | phasegen | clk and row controls, stop, all phases | non-overlapping phases, DTC start, strobes, sink enable |
@@ -150,7 +149,7 @@ reaches the DTC through dac_bridges and the DTC's own input inverters.
 
 | Bench | Deck | Runs in CI | CPU in the CI run | Prints |
 |---|---|---|---|---|
-| column | `benches/column.sp`, `scripts/column_post.py` | 3 corners | about 50 min (tt), 49 min (ss), 25 min (ff, stopped at 43.1 us) | code_NN, max_error_lsb, power_uw, sink_power_3v3_uw, lock_trials, lock_code |
+| column | `benches/column.sp`, `scripts/column_post.py` | 3 corners | about 37 min (tt), 35 min (ss), 36 min (ff, stopped at 77.8 us) | code_NN, max_error_lsb, power_uw, sink_power_3v3_uw, lock_trials, lock_code |
 | frontend | `benches/frontend.sp` | 3 corners | about 9 min each (reltol 1e-4) | t0_error_mv, t0_gain, droop and vbn figures |
 | calcomp | `benches/calcomp.sp` | 20 samples at 3 corners | about 23 min in all | offset_mv (worst of the three stored inputs) |
 | loop | `benches/loop.sp` | 3 corners | about 0.1 min each | phase_margin_deg, a0_db, loop_gain_db |
@@ -161,8 +160,9 @@ reaches the DTC through dac_bridges and the DTC's own input inverters.
 | dtc | `benches/dtc.sp` | 3 corners | 0.9 min each | t0_ns, tlsb_ns, range_ns, dnl_max |
 | cal, ota_step, strongarm, lf_cosim | `benches/*.sp` | not in CI (no row); `make cal` and `signoff sim` | | lock_trials, tau_ns, trip_mv |
 
-CPU times are read from the run folders' time stamps and the processes' CPU clocks in the CI run on 8
-cores. The whole run took 55 minutes and 172 CPU-minutes. The column run simulates about 95 us of a
+CPU times are read from the run folders' time stamps: the column's from the CI run of 17dd305 (38 minutes
+and 148 CPU-minutes in all, on 8 cores), the others from the run of 8ef7b7c (55 minutes, 172
+CPU-minutes), whose benches were not timed again. The column run simulates about 95 us of a
 circuit of about 560 transistors at about 30 CPU-s a simulated microsecond with reltol=3e-4, close to
 its 60-minute budget. reltol=1e-4 would cost 2.2 times as much, and 3e-4 moves the residues by 0.35 to
 0.8 LSB against it (doc/notes/column-simulation-time.md). The front-end bench runs three rows of the

@@ -54,6 +54,7 @@ tt_1v20_27c, trap, reltol=3e-4.
 | attempt 4a: wiring capacitance on the decoder's internal nets (mdac_switches), ff, 0 to 12 us | 3 (1.82, 7.37, 7.71 us) | not run |
 | attempt 4b: as 4a, StrongARM SR latch at double length, low-threshold output inverters, strobe rising over about 1 ns, ff, 0 to 12 us | 3 (1.45, 1.82, 4.62 us) | stops at 12.2 us |
 | attempt 4c: as 4b, SR latch at l = 0.5 um with 8 fF on both outputs, ff, 0 to 12 us | 0 | see below |
+| attempt 4c at tt_1v20_27c (with the first cut of the CMFB change), 0 to 28 us | 3 (6.0, 23.1, 27.5 us; 0.11 a us) | final circuits in the CI run of 17dd305: tt and ss ran to their end, ff stopped at 77.8 us |
 
 The same deck ran to its end at ss_1v08_0c with the attempt-1 circuit (5 ns steps), so a stop is not
 certain at every corner. Attempt 3 took 62 CPU-minutes against 48 for attempt 2.
@@ -75,9 +76,9 @@ equation had several roots and Newton jumped between them. A few traces went on 
 1.4 ns), within the 15 ns that the code read-out and the next cycle leave.
 
 ## Open
-The three circuit attempts cut the failed attempts a simulated microsecond to a third, and the run now
-reaches its last row, but the installed ngspice still stops at tt_1v20_27c. The column rows stay in
-`signoff/pending` with a reason that starts with 'tool:'. The front-end bench, which runs the CDS
-window and transfer 0 of three rows on the same cells, and the block benches stand in. The remaining
-failed attempts sit at the DTC's own output edge and the StrongARM regeneration, where a fast gate
-switches inside one step.
+Attempt 4 cut the failed attempts to about a third again (0.11 a simulated microsecond at tt, against
+0.31 after attempt 2 and 0.9 at the first landing). In the CI run of 17dd305 the installed ngspice ran
+the tt and ss column runs to their end and stopped the ff run at 77.8 us, in the conversion rows. The
+rows that the ff run leaves without a value stay in `signoff/pending` (cal_lock with a 'tool:' reason,
+conversion_corners as missed). The failures left at tt were not traced: a window around the one at
+23.07 us showed only converging iterations, so the failing attempt sits just outside it.

@@ -17,3 +17,8 @@ with a 1 pF filter capacitor, and 0.53 to 1.01 mV with 4 pF.
 The sink is back on vbn, because a met row must not be given up for this repair. The kick on vbn at
 transfer 0 stays open; a sink whose units see no drain swing (a cascode, or current steered rather than
 switched) or a filtered bias for the OTA tails instead are the next things to try.
+
+## Later
+In the CI run of 17dd305, where the column converts, the darkest row (CDS 25 mV) reads one code low at
+tt_1v20_27c (1.47 LSB off) while the other fifteen are within 0.65 LSB; the front-end bench's
+transfer-0 error there is 3.0 mV, about one LSB, with vbn 4.9 mV low at the start of transfer 0.
