@@ -101,7 +101,7 @@ vshort_p inn_g inn_f 0
 vshort_n inp_g inp_f 0
 
 * The CMFB gate floats in the operating point. Start it near the level that the loads need
-* (fitted to the operating points of an earlier load split, within about 30 mV now), so the
+* (fitted to the operating points of an earlier load split; about 30 mV high at tt now), so the
 * output common mode and vcmi have settled by the measured cycle.
 .ic v(cmfb)={0.658 + 1.54*(vdd - 1.08)}
 

@@ -116,7 +116,7 @@ xbp2 decb dec vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1
 xbn1 decb ir sdecb vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
 xbn2 sdecb dec vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
 * estimated wiring: dec runs to the loop filter, decb stays local; the heavier dec also sets
-* the latch's power-up state (dec low), so the logic never reads a half level
+* the latch's power-up state (dec low within 0.2 ns in the tt column run), so the logic never reads a half level
 cw_dec dec vss 3f
 cw_decb decb vss 1f
 .ends

@@ -36,7 +36,7 @@ xir ir outr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2
 xipr ir outr vdd vdd sg13_lv_pmos w=0.15u l=0.26u as=0.045p ad=0.045p ps=0.9u pd=0.9u ; matched to xipl
 
 * output SR latch
-xdn1 dec ir vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; NOR, drives the DAC logic; long gates and 8 fF lines: the latch flips in about 0.5 ns, over several time steps and not within one
+xdn1 dec ir vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; NOR, drives the DAC logic; long gates and 8 fF lines: the latch flips over several simulator steps, not within one; decision 2.0 ns at tt in the StrongARM bench
 xdn2 dec decb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; same
 xdp1 sdec ir vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; series pair twice the NMOS width
 xdp2 dec decb sdec vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; same

@@ -54,7 +54,7 @@ tt_1v20_27c, trap, reltol=3e-4.
 | attempt 4a: wiring capacitance on the decoder's internal nets (mdac_switches), ff, 0 to 12 us | 3 (1.82, 7.37, 7.71 us) | not run |
 | attempt 4b: as 4a, StrongARM SR latch at double length, low-threshold output inverters, strobe rising over about 1 ns, ff, 0 to 12 us | 3 (1.45, 1.82, 4.62 us) | stops at 12.2 us |
 | attempt 4c: as 4b, SR latch at l = 0.5 um with 8 fF on both outputs, ff, 0 to 12 us | 0 | see below |
-| attempt 4c at tt_1v20_27c (with the first cut of the CMFB change), 0 to 28 us | 3 (6.0, 23.1, 27.5 us; 0.11 a us) | final circuits in the CI run of 17dd305: tt and ss ran to their end, ff stopped at 77.8 us |
+| attempt 4c at tt_1v20_27c (with the four-unit CMFB version of doc/notes/cmfb-refresh-phase.md), 0 to 28 us | 3 (6.0, 23.1, 27.5 us; 0.11 a us) | final circuits in the CI run of 17dd305: tt and ss ran to their end, ff stopped at 77.8 us |
 
 The same deck ran to its end at ss_1v08_0c with the attempt-1 circuit (5 ns steps), so a stop is not
 certain at every corner. Attempt 3 took 62 CPU-minutes against 48 for attempt 2.
