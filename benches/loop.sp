@@ -1,85 +1,81 @@
 * MDAC differential loop gain in the amplify phase
 
-* unit capacitor groups
-.subckt units6 top bot
-xc1 top bot cap_cmim w=3u l=3u
-xc2 top bot cap_cmim w=3u l=3u
-xc3 top bot cap_cmim w=3u l=3u
-xc4 top bot cap_cmim w=3u l=3u
-xc5 top bot cap_cmim w=3u l=3u
-xc6 top bot cap_cmim w=3u l=3u
-.ends units6
-.subckt units5 top bot
-xc1 top bot cap_cmim w=3u l=3u
-xc2 top bot cap_cmim w=3u l=3u
-xc3 top bot cap_cmim w=3u l=3u
-xc4 top bot cap_cmim w=3u l=3u
-xc5 top bot cap_cmim w=3u l=3u
-.ends units5
+.include $ROOT/cells/column.spice
 
-* transmission gate standing in for an MDAC switch
-.subckt tgate a b on onb vdd vss
-xn a on b vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xp a onb b vdd sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-.ends tgate
-
-* supplies and references
+* supplies, references through their source resistance, bias
 vdd vdd 0 {vdd}
 vss vss 0 0
 ib vdd ibias 200n
 vcm_src vcm_s 0 {vdd/2}
-rcm vcm_s vcm 1k
+rcm vcm_s vcm 200
 vrefp_src vrefp_s 0 {vdd/2+0.1}
-rrefp vrefp_s vrefp 1k
+rrefp vrefp_s vrefp 200
 vrefn_src vrefn_s 0 {vdd/2-0.1}
-rrefn vrefn_s vrefn 1k
-vrst rst 0 0
-vrstb rstb 0 {vdd}
+rrefn vrefn_s vrefn 200
+vcalp_src vcalp_s 0 {vdd/2+0.05}
+rcalp vcalp_s vcalp 200
+vcaln_src vcaln_s 0 {vdd/2-0.05}
+rcaln vcaln_s vcaln 200
 
+* park the column line at its reset level
+vcol_src col_s 0 0.95
+rcol col_s col 1k
+
+* Hold the amplify phase through 1 kOhm on every control line. Set A amplifies with d = 0
+* forced and set B tracks. The resets, the sampler, the strobe and the CDS hold are off.
+vhi hi 0 {vdd}
+vlo lo 0 0
+r_rsti lo rsti 1k
+r_rstib hi rstib 1k
+r_rsto lo rsto 1k
+r_rstob hi rstob 1k
+r_ampa hi ampa 1k
+r_ampab lo ampab 1k
+r_ampb lo ampb 1k
+r_ampbb hi ampbb 1k
+r_topap lo topap 1k
+r_topapb hi topapb 1k
+r_topan lo topan 1k
+r_topanb hi topanb 1k
+r_topb hi topb 1k
+r_topbb lo topbb 1k
+r_bota lo bota 1k
+r_botab hi botab 1k
+r_botb hi botb 1k
+r_botbb lo botbb 1k
+r_daca1 hi daca1 1k
+r_daca2 hi daca2 1k
+r_dacb lo dacb 1k
+r_sht lo sht 1k
+r_shtb hi shtb 1k
+r_usedec lo usedec 1k
+r_fdl hi fdl 1k
+r_fdh lo fdh 1k
+r_stop lo stop 1k
+r_stb lo stb 1k
+r_zero lo zero 1k
+r_cds lo cds 1k
+r_shr_b lo shr_b 1k
+r_shs_b lo shs_b 1k
+r_cala lo cala 1k
+r_calb lo calb 1k
+
+* column blocks as the column wires them, the OTA gates split from the switch side
 xbias ibias vbn vbp vdd vss bias
-xota inp_g inn_g outp outn cmfb vcmi vcm vss vbn vbp vdd vss ota
-xcmfb outp outn vcm cmfb rst vss vbn vbp vdd vss cmfb
-
-* amplifying set A, d = 0: one Cs half on each reference
-xa_p1 a_tp a_p1 units6
-xa_p2 a_tp a_p2 units6
-xa_fp a_tp a_fp units5
-xa_n1 a_tn a_n1 units6
-xa_n2 a_tn a_n2 units6
-xa_fn a_tn a_fn units5
-xs_ap1 a_p1 vrefp vdd vss vdd vss tgate
-xs_ap2 a_p2 vrefn vdd vss vdd vss tgate
-xs_an1 a_n1 vrefn vdd vss vdd vss tgate
-xs_an2 a_n2 vrefp vdd vss vdd vss tgate
-xs_afp a_fp outp vdd vss vdd vss tgate
-xs_afn a_fn outn vdd vss vdd vss tgate
-xs_atp a_tp inn_f vdd vss vdd vss tgate
-xs_atn a_tn inp_f vdd vss vdd vss tgate
-
-* tracking set B: Cs on the outputs, top plates on vcmi, Cf on vcm
-xb_p1 b_tp b_p1 units6
-xb_p2 b_tp b_p2 units6
-xb_fp b_tp b_fp units5
-xb_n1 b_tn b_n1 units6
-xb_n2 b_tn b_n2 units6
-xb_fn b_tn b_fn units5
-xs_bp1 b_p1 outp vdd vss vdd vss tgate
-xs_bp2 b_p2 outp vdd vss vdd vss tgate
-xs_bn1 b_n1 outn vdd vss vdd vss tgate
-xs_bn2 b_n2 outn vdd vss vdd vss tgate
-xs_bfp b_fp vcm vdd vss vdd vss tgate
-xs_bfn b_fn vcm vdd vss vdd vss tgate
-xs_btp b_tp vcmi vdd vss vdd vss tgate
-xs_btn b_tn vcmi vdd vss vdd vss tgate
-
-* open reset switches
-xs_rsti_p inn_g vcmi vss vdd vdd vss tgate
-xs_rsti_n inp_g vcmi vss vdd vdd vss tgate
-xs_rsto outp outn vss vdd vdd vss tgate
-
-* sub-ADC inputs and wiring, 20 fF a side
-xload_p outp vss cap_cmim w=3.6u l=3.6u
-xload_n outn vss cap_cmim w=3.6u l=3.6u
+xsampler col a_p1 a_n1 a_p2 a_n2 b_p1 b_n1 b_p2 b_n2 vcalp vcaln shr_b shs_b cala calb vdd vss sampler
+xcaps a_tp a_tn a_p1 a_n1 a_p2 a_n2 a_fp a_fn b_tp b_tn b_p1 b_n1 b_p2 b_n2 b_fp b_fn vss mdac_caps
+xswitches a_tp a_tn a_p1 a_n1 a_p2 a_n2 a_fp a_fn b_tp b_tn b_p1 b_n1 b_p2 b_n2 b_fp b_fn
++ inp_f inn_f outp outn vcmi vcm vrefp vrefn decl dech usedec fdl fdh
++ rsti rstib rsto rstob ampa ampab ampb ampbb topap topapb topan topanb topb topbb
++ bota botab botb botbb daca1 daca2 dacb sht shtb vdd vss mdac_switches
+xota inp_g inn_g outp outn cmfb vcmi vcm cds vbn vbp vdd vss ota
+xcmfb outp outn vcm cmfb rsto stop vbn vbp vdd vss cmfb
+xcomphi outp outn vcalp vcaln zero stb dech dechb vdd vss strongarm
+xcomplo outp outn vcaln vcalp vss stb decl declb vdd vss strongarm
+xwires a_tp a_tn a_p1 a_n1 a_p2 a_n2 a_fp a_fn b_tp b_tn b_p1 b_n1 b_p2 b_n2 b_fp b_fn
++ inp_f inn_f outp outn vcmi col
++ rsti rstib rsto rstob ampa ampab ampb ampbb topap topapb topan topanb topb topbb bota botab botb botbb
++ daca1 daca2 dacb sht shtb stb vss vss vss vss stop cala calb shr_b shs_b vss column_wires
 
 * Break the loop at the OTA gates with Middlebrook's double injection: a series voltage
 * source and a shunt current source on each side, driven in antiphase. Both are zero at
@@ -128,14 +124,18 @@ let a0v = -(ac1.v(outp) - ac1.v(outn))/vfwd
 * figures
 let t0_db = tdb[0]
 let a0_db = db(a0v[0])
+let ugf = -1
 meas ac ugf when tdb=0 fall=1
 if ugf > 0
+  let ph_ugf = 1
   meas ac ph_ugf find tph at=ugf
-  let pm = 180 + ph_ugf
-  echo "loop_gain_db = $&t0_db"
-  echo "a0_db = $&a0_db"
-  echo "ugf_hz = $&ugf"
-  echo "phase_margin_deg = $&pm"
+  if ph_ugf < 0
+    let pm = 180 + ph_ugf
+    echo "loop_gain_db = $&t0_db"
+    echo "a0_db = $&a0_db"
+    echo "ugf_hz = $&ugf"
+    echo "phase_margin_deg = $&pm"
+  end
 end
 .endc
 .end

@@ -1,108 +1,128 @@
 * MDAC amplify step of the OTA and CMFB
 
-* unit capacitor groups
-.subckt units6 top bot
-xc1 top bot cap_cmim w=3u l=3u
-xc2 top bot cap_cmim w=3u l=3u
-xc3 top bot cap_cmim w=3u l=3u
-xc4 top bot cap_cmim w=3u l=3u
-xc5 top bot cap_cmim w=3u l=3u
-xc6 top bot cap_cmim w=3u l=3u
-.ends units6
-.subckt units5 top bot
-xc1 top bot cap_cmim w=3u l=3u
-xc2 top bot cap_cmim w=3u l=3u
-xc3 top bot cap_cmim w=3u l=3u
-xc4 top bot cap_cmim w=3u l=3u
-xc5 top bot cap_cmim w=3u l=3u
-.ends units5
-
-* transmission gate standing in for an MDAC switch
-.subckt tgate a b on onb vdd vss
-xn a on b vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xp a onb b vdd sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-.ends tgate
+.include $ROOT/cells/column.spice
 
 .param x=0.2 d=0
 .param vs={vdd/2}
 
+* supplies, references through their source resistance, bias
 vdd vdd 0 {vdd}
 vss vss 0 0
 ib vdd ibias 200n
 vcm_src vcm_s 0 {vdd/2}
-rcm vcm_s vcm 1k
+rcm vcm_s vcm 200
+vrefp_src vrefp_s 0 {vdd/2+0.1}
+rrefp vrefp_s vrefp 200
+vrefn_src vrefn_s 0 {vdd/2-0.1}
+rrefn vrefn_s vrefn 200
+vcalp_src vcalp_s 0 {vdd/2+0.05}
+rcalp vcalp_s vcalp 200
+vcaln_src vcaln_s 0 {vdd/2-0.05}
+rcaln vcaln_s vcaln 200
 
-* five reset cycles settle the CMFB, then the measured cycle starts at 1.7 us. The inputs
-* stay on vcmi until 1705 ns, as the top plates of a set that tracked in the previous cycle.
-vclk clk 0 pwl(0n 0 1n 1 20n 1 21n 0 340n 0 341n 1 360n 1 361n 0 680n 0 681n 1 700n 1 701n 0 1020n 0 1021n 1 1040n 1 1041n 0 1360n 0 1361n 1 1380n 1 1381n 0 1700n 0 1701n 1 1720n 1 1721n 0)
-vclki clki 0 pwl(0n 1 1705n 1 1706n 0)
-brst rst 0 v={vdd}*v(clk)
-brstb rstb 0 v={vdd}*(1-v(clk))
-brsti rsti 0 v={vdd}*v(clki)
-brstib rstib 0 v={vdd}*(1-v(clki))
+* step input x, sampled by set A through the calibration switches of the sampler
+vxp_src vxp_s 0 {vs+x/2}
+rxp vxp_s vxp 200
+vxn_src vxn_s 0 {vs-x/2}
+rxn vxn_s vxn 200
 
-* Cs bottom plates hold the sampled level, then move to the DAC level 6 ns into the cycle
-vdac_p1 dac_p1_s 0 pwl(0 {vs+x/2} 1706n {vs+x/2} 1707n {vs+0.1})
-vdac_p2 dac_p2_s 0 pwl(0 {vs+x/2} 1706n {vs+x/2} 1707n {vs-0.1+0.2*d})
-vdac_n1 dac_n1_s 0 pwl(0 {vs-x/2} 1706n {vs-x/2} 1707n {vs-0.1})
-vdac_n2 dac_n2_s 0 pwl(0 {vs-x/2} 1706n {vs-x/2} 1707n {vs+0.1-0.2*d})
-rdac_p1 dac_p1_s dac_p1 1k
-rdac_p2 dac_p2_s dac_p2 1k
-rdac_n1 dac_n1_s dac_n1 1k
-rdac_n2 dac_n2_s dac_n2 1k
+* park the column line at its reset level
+vcol_src col_s 0 0.95
+rcol col_s col 1k
 
+* Five conditioning cycles settle the CMFB while set A samples x with its top plates on
+* vcmi and set B sits in the amplify position. The OTA inputs stay on vcmi until 1705 ns.
+* The DTC edge of each conditioning cycle comes 240 ns after the output reset and opens
+* set A's top plates in the last one. Its bottom plates open 3 ns later and the sub-ADC
+* strobes 1.5 ns after that. The measured cycle starts at 1700 ns in the column's reset
+* order: set B leaves, set A's DAC plates are set, the inputs are released, then set A
+* connects and set B tracks. It has no DTC edge, so the OTA settles fully while set B
+* tracks and the StrongARMs stay in precharge.
+vrsto rsto_s 0 pwl(0n 0 1n {vdd} 20n {vdd} 21n 0 340n 0 341n {vdd} 360n {vdd} 361n 0
++ 680n 0 681n {vdd} 700n {vdd} 701n 0 1020n 0 1021n {vdd} 1040n {vdd} 1041n 0
++ 1360n 0 1361n {vdd} 1380n {vdd} 1381n 0 1700n 0 1701n {vdd} 1720n {vdd} 1721n 0)
+vrstob rstob_s 0 pwl(0n {vdd} 1n 0 20n 0 21n {vdd} 340n {vdd} 341n 0 360n 0 361n {vdd}
++ 680n {vdd} 681n 0 700n 0 701n {vdd} 1020n {vdd} 1021n 0 1040n 0 1041n {vdd}
++ 1360n {vdd} 1361n 0 1380n 0 1381n {vdd} 1700n {vdd} 1701n 0 1720n 0 1721n {vdd})
+vrsti rsti_s 0 pwl(0n {vdd} 1705n {vdd} 1706n 0)
+vrstib rstib_s 0 pwl(0n 0 1705n 0 1706n {vdd})
+vstop stop_s 0 pwl(0n 0 260n 0 261n {vdd} 341.5n {vdd} 342.5n 0 600n 0 601n {vdd} 681.5n {vdd}
++ 682.5n 0 940n 0 941n {vdd} 1021.5n {vdd} 1022.5n 0 1280n 0 1281n {vdd} 1361.5n {vdd}
++ 1362.5n 0 1620n 0 1621n {vdd} 1701.5n {vdd} 1702.5n 0)
+vstb stb_s 0 pwl(0n 0 264.5n 0 265.5n {vdd} 341.5n {vdd} 342.5n 0 604.5n 0 605.5n {vdd}
++ 681.5n {vdd} 682.5n 0 944.5n 0 945.5n {vdd} 1021.5n {vdd} 1022.5n 0 1284.5n 0
++ 1285.5n {vdd} 1361.5n {vdd} 1362.5n 0 1624.5n 0 1625.5n {vdd} 1701.5n {vdd} 1702.5n 0)
+vtopa topa_s 0 pwl(0n {vdd} 1620n {vdd} 1621n 0)
+vtopab topab_s 0 pwl(0n 0 1620n 0 1621n {vdd})
+vcala cala_s 0 pwl(0n {vdd} 1623n {vdd} 1624n 0)
+vampb ampb_s 0 pwl(0n {vdd} 1700n {vdd} 1701n 0)
+vampbb ampbb_s 0 pwl(0n 0 1700n 0 1701n {vdd})
+vdaca daca_s 0 pwl(0n 0 1701n 0 1702n {vdd})
+vdacb dacb_s 0 pwl(0n {vdd} 1701n {vdd} 1702n 0)
+vtopb topb_s 0 pwl(0n 0 1705n 0 1706n {vdd})
+vtopbb topbb_s 0 pwl(0n {vdd} 1705n {vdd} 1706n 0)
+vampa ampa_s 0 pwl(0n 0 1706.5n 0 1707.5n {vdd})
+vampab ampab_s 0 pwl(0n {vdd} 1706.5n {vdd} 1707.5n 0)
+rrsto rsto_s rsto 1k
+rrstob rstob_s rstob 1k
+rrsti rsti_s rsti 1k
+rrstib rstib_s rstib 1k
+rstop stop_s stop 1k
+rstb stb_s stb 1k
+rtopap topa_s topap 1k
+rtopapb topab_s topapb 1k
+rtopan topa_s topan 1k
+rtopanb topab_s topanb 1k
+rcala cala_s cala 1k
+rampb ampb_s ampb 1k
+rampbb ampbb_s ampbb 1k
+rdaca1 daca_s daca1 1k
+rdaca2 daca_s daca2 1k
+rdacb dacb_s dacb 1k
+rtopb topb_s topb 1k
+rtopbb topbb_s topbb 1k
+rbotb ampa_s botb 1k
+rbotbb ampab_s botbb 1k
+rampa ampa_s ampa 1k
+rampab ampab_s ampab 1k
+
+* static controls through 1 kOhm, with d forced through fdh
+vhi hi 0 {vdd}
+vlo lo 0 0
+vfdh fdh_s 0 {d*vdd}
+r_fdh fdh_s fdh 1k
+r_fdl hi fdl 1k
+r_usedec lo usedec 1k
+r_bota lo bota 1k
+r_botab hi botab 1k
+r_sht lo sht 1k
+r_shtb hi shtb 1k
+r_zero lo zero 1k
+r_cds lo cds 1k
+r_shr_b lo shr_b 1k
+r_shs_b lo shs_b 1k
+r_calb lo calb 1k
+
+* column blocks as the column wires them
 xbias ibias vbn vbp vdd vss bias
-xota inp_g inn_g outp outn cmfb vcmi vcm vss vbn vbp vdd vss ota
-xcmfb outp outn vcm cmfb rst vss vbn vbp vdd vss cmfb
-
-* amplifying set A, d = 0: one Cs half on each reference
-xa_p1 a_tp a_p1 units6
-xa_p2 a_tp a_p2 units6
-xa_fp a_tp a_fp units5
-xa_n1 a_tn a_n1 units6
-xa_n2 a_tn a_n2 units6
-xa_fn a_tn a_fn units5
-xs_ap1 a_p1 dac_p1 vdd vss vdd vss tgate
-xs_ap2 a_p2 dac_p2 vdd vss vdd vss tgate
-xs_an1 a_n1 dac_n1 vdd vss vdd vss tgate
-xs_an2 a_n2 dac_n2 vdd vss vdd vss tgate
-xs_afp a_fp outp vdd vss vdd vss tgate
-xs_afn a_fn outn vdd vss vdd vss tgate
-xs_atp a_tp inn_f vdd vss vdd vss tgate
-xs_atn a_tn inp_f vdd vss vdd vss tgate
-
-* tracking set B: Cs on the outputs, top plates on vcmi, Cf on vcm
-xb_p1 b_tp b_p1 units6
-xb_p2 b_tp b_p2 units6
-xb_fp b_tp b_fp units5
-xb_n1 b_tn b_n1 units6
-xb_n2 b_tn b_n2 units6
-xb_fn b_tn b_fn units5
-xs_bp1 b_p1 outp vdd vss vdd vss tgate
-xs_bp2 b_p2 outp vdd vss vdd vss tgate
-xs_bn1 b_n1 outn vdd vss vdd vss tgate
-xs_bn2 b_n2 outn vdd vss vdd vss tgate
-xs_bfp b_fp vcm vdd vss vdd vss tgate
-xs_bfn b_fn vcm vdd vss vdd vss tgate
-xs_btp b_tp vcmi vdd vss vdd vss tgate
-xs_btn b_tn vcmi vdd vss vdd vss tgate
-
-* reset switches
-xs_rsti_p inn_g vcmi rsti rstib vdd vss tgate
-xs_rsti_n inp_g vcmi rsti rstib vdd vss tgate
-xs_rsto outp outn rst rstb vdd vss tgate
-
-* sub-ADC inputs and wiring, 20 fF a side
-xload_p outp vss cap_cmim w=3.6u l=3.6u
-xload_n outn vss cap_cmim w=3.6u l=3.6u
-
-* amplify switches closed
-vshort_p inn_g inn_f 0
-vshort_n inp_g inp_f 0
+xsampler col a_p1 a_n1 a_p2 a_n2 b_p1 b_n1 b_p2 b_n2 vxp vxn shr_b shs_b cala calb vdd vss sampler
+xcaps a_tp a_tn a_p1 a_n1 a_p2 a_n2 a_fp a_fn b_tp b_tn b_p1 b_n1 b_p2 b_n2 b_fp b_fn vss mdac_caps
+xswitches a_tp a_tn a_p1 a_n1 a_p2 a_n2 a_fp a_fn b_tp b_tn b_p1 b_n1 b_p2 b_n2 b_fp b_fn
++ inp_g inn_g outp outn vcmi vcm vrefp vrefn decl dech usedec fdl fdh
++ rsti rstib rsto rstob ampa ampab ampb ampbb topap topapb topan topanb topb topbb
++ bota botab botb botbb daca1 daca2 dacb sht shtb vdd vss mdac_switches
+xota inp_g inn_g outp outn cmfb vcmi vcm cds vbn vbp vdd vss ota
+xcmfb outp outn vcm cmfb rsto stop vbn vbp vdd vss cmfb
+xcomphi outp outn vcalp vcaln zero stb dech dechb vdd vss strongarm
+xcomplo outp outn vcaln vcalp vss stb decl declb vdd vss strongarm
+xwires a_tp a_tn a_p1 a_n1 a_p2 a_n2 a_fp a_fn b_tp b_tn b_p1 b_n1 b_p2 b_n2 b_fp b_fn
++ inp_g inn_g outp outn vcmi col
++ rsti rstib rsto rstob ampa ampab ampb ampbb topap topapb topan topanb topb topbb bota botab botb botbb
++ daca1 daca2 dacb sht shtb stb vss vss vss vss stop cala calb shr_b shs_b vss column_wires
 
 * The CMFB gate floats in the operating point. Start it near the level that the loads need
-* (fitted to the operating points of an earlier load split; about 30 mV high at tt now), so the
-* output common mode and vcmi have settled by the measured cycle.
+* (fitted to the operating points of an earlier load split), so the output common mode and
+* vcmi have settled by the measured cycle.
 .ic v(cmfb)={0.658 + 1.54*(vdd - 1.08)}
 
 .control
@@ -169,19 +189,21 @@ foreach k 1 2 3 4 5
     echo "gain_190ns_$case = $&g190"
   end
   if gfin > 0
-    let a0 = gfin*(residue/2)/vidfin
-    echo "gain_settled_$case = $&gfin"
-    echo "a0_$case = $&a0"
-    if $k = 1
-      set a0_small = $&a0
-    end
-    if $k = 3
-      echo "a0 = $&a0"
-    end
-    if $k = 5
-      if $?a0_small
-        let a0_drop = 100*(1 - a0/$a0_small)
-        echo "a0_drop_pct = $&a0_drop"
+    if abs(vidfin) > 0
+      let a0 = gfin*(residue/2)/vidfin
+      echo "gain_settled_$case = $&gfin"
+      echo "a0_$case = $&a0"
+      if $k = 1
+        set a0_small = $&a0
+      end
+      if $k = 3
+        echo "a0 = $&a0"
+      end
+      if $k = 5
+        if $?a0_small
+          let a0_drop = 100*(1 - a0/$a0_small)
+          echo "a0_drop_pct = $&a0_drop"
+        end
       end
     end
   end
@@ -189,13 +211,15 @@ foreach k 1 2 3 4 5
     let t2ns = (t2 - 1720n)*1e9
     echo "t_gain2_ns_$case = $&t2ns"
   end
-  let ratio = (v300 - v200)/(v200 - v100)
-  if ratio > 0
-    if ratio < 1
-      let tau = -100/ln(ratio)
-      echo "tau_ns_$case = $&tau"
-      if $k = 3
-        echo "tau_ns = $&tau"
+  if v100 > 0
+    let ratio = (v300 - v200)/(v200 - v100)
+    if ratio > 0
+      if ratio < 1
+        let tau = -100/ln(ratio)
+        echo "tau_ns_$case = $&tau"
+        if $k = 3
+          echo "tau_ns = $&tau"
+        end
       end
     end
   end

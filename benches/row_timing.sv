@@ -11,7 +11,7 @@ module row_timing (
     localparam int TrialTicks = 238;
     localparam int FirstCycle = 89;
     localparam int StartTicks = 408;
-    localparam int LockedTrials = 3;
+    localparam int LockedTrials = 7;
 
     typedef enum logic [1:0] {Start, Trial, Row, Done} slot_t;
 
@@ -30,8 +30,8 @@ module row_timing (
     int after_next;
     assign after_next = locked ? after_lock + 1 : 0;
     logic cal_done;
-    // The column run goes on with the ramp after three trials past lock, to fit its CPU budget;
-    // the calibration run alone ends nine trials past lock.
+    // The column run leaves calibration so that seven trials follow the lock, the ramp's own trial
+    // among them; the calibration run alone ends nine trials past lock.
     assign cal_done = (mode == 2'd1) ? (after_next == 9 || trials == 47)
                                    : (after_next == LockedTrials || trials == 39);
 

@@ -4,7 +4,7 @@
 
 * bias and column sink
 xbias ibias vbn vbp vdd vss bias
-xsink col sinken vbn vdd vss sink
+xsink col sinken vbp vdd vss sink
 
 * sampler, capacitor sets and their switches
 xsampler col a_p1 a_n1 a_p2 a_n2 b_p1 b_n1 b_p2 b_n2 vcalp vcaln shr_b shs_b cala calb vdd vss sampler

@@ -40,7 +40,7 @@ xcf vdd vbnl vdd vdd sg13_lv_pmos w=10u l=10u as=3p ad=3p ps=20.6u pd=20.6u  $ g
 xpre1 ramp1 start vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ recharges the ramp within 1 ns
 xsw1 ramp1 start tail1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ switch only, the unit below limits
 xcs1 tail1 vbnl vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ one bias unit, 200 nA
-xc1 ramp1 vss cap_cmim w=3.9u l=3.9u  $ ramp capacitor for about 115 ns
+xc1 ramp1 vss cap_cmim w=5.2u l=5.2u  $ ramp capacitor: t0 near 185 ns, lock codes near mid-range
 
 * sense the coarse ramp
 xsp1 go ramp1 vdd vdd sg13_lv_pmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ weak, limits crowbar current on the slow ramp
@@ -49,7 +49,7 @@ xsn1 go ramp1 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.
 * fine ramp with the code capacitors
 xpre2 ramp2 go vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u  $ recharges up to 290 fF within 1 ns
 xsw2 ramp2 go tail2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ switch only, the units below limit
-xcs2 tail2 vbnl vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u m=7  $ 7 bias units, 1.4 uA for 1 ns a code
+xcs2 tail2 vbnl vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u m=9  $ 9 bias units, 1.8 uA for 0.8 ns a code
 xsc0 b0 s0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ 1 unit switches, junction scales with the bit
 xsc1 b1 s1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u m=2  $ 2 unit switches, junction scales with the bit
 xsc2 b2 s2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u m=4  $ 4 unit switches, junction scales with the bit

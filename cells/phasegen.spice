@@ -163,9 +163,12 @@ xazcp1 azc_mid caz_b vdd vdd sg13_lv_pmos w=0.45u l=0.13u as=0.135p ad=0.135p ps
 xazcp2 azc stop azc_mid vdd sg13_lv_pmos w=0.45u l=0.13u as=0.135p ad=0.135p ps=1.5u pd=1.5u  $ two in series
 
 * short the CDS half in transfer 0
-xshtbn1 shtb ampa shtb_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ two in series
+* The short takes amp_on, not ampa, so that it closes with the set's connection and not two gates
+* after it: a late short let the floating half kick the OTA inputs at ss (2.9 mV against 5.6 mV of
+* transfer-0 error).
+xshtbn1 shtb amp_on shtb_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ two in series
 xshtbn2 shtb_mid first vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ two in series
-xshtbp1 shtb ampa vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ 8 fF of switch gates and wiring
+xshtbp1 shtb amp_on vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ 8 fF of switch gates and wiring
 xshtbp2 shtb first vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ 8 fF of switch gates and wiring
 xshtn sht shtb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ minimum, 7 fF
 xshtp sht shtb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ minimum, 7 fF

@@ -2,7 +2,7 @@
 .subckt strongarm inp inn refp refn zero stb dec decb vdd vss
 
 * tail
-xtail tail stb vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 2u: fast integration at ss, no static current
+xtail tail stb vss vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 1u x 0.5u: limits the latch current, so a decision spans several simulator steps
 
 * zero threshold: the reference pair's sources open, so only the signal pair decides
 xzi zerob zero vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u ; minimum, static within a cycle

@@ -126,15 +126,15 @@ for each size beside the device. `cells/column.spice` instantiates them with a w
 | Cell | Ports | Content |
 |---|---|---|
 | bias | ibias vbn vbp vdd vss | 200 nA into a cascoded NMOS diode (vbn) and a PMOS diode (vbp) |
-| sink | col en vbn vdd vss | 13 units, 2.6 uA, on in the CDS window only |
+| sink | col en vbp vdd vss | 16 units, 3.2 uA, on in the CDS window only, on a bias line of its own (two diode units at 400 nA and 12 x 12 um of cap_cmim) |
 | sampler | col, set bottom plates, vcalp vcaln, shr_b shs_b cala calb | column and vcal transmission gates |
 | mdac_caps | top and bottom plates of each half, set and side | 68 unit cap_cmim of 3 x 3 um |
 | mdac_switches | plates, OTA inputs and outputs, vcmi vcm vrefp vrefn, decisions, phases | DAC, reset, tracking and amplify switches and the DAC decoder |
 | ota | inp inn outp outn cmfb vcmi vcm hold vbn vbp vdd vss | telescopic, degenerated NMOS pair, PMOS loads (three small units on cmfb), vcmi and cascode replicas, vcmi hold for the CDS window |
 | cmfb | outp outn vcm cmfb rst stop vbn vbp vdd vss | switched-capacitor CMFB: the refresh capacitors sense from the end of the reset to the DTC edge and are charged to vcm - vbp otherwise |
 | strongarm | inp inn refp refn zero stb dec decb vdd vss | sub-ADC comparator with a slow output SR latch, used twice; zero opens the reference pair for the last cycle |
-| calcomp | inp inn conn az stb en dec vbn vbp vdd vss | two auto-zeroed gain stages with output offset storage, StrongARM |
-| dtc | start c6..c0 stop vbn vbp vdd vss | current-starved ramp with binary cap_cmim loads, starved from vbn |
+| calcomp | inp inn conn az stb en dec vbn vbp vdd vss | two auto-zeroed gain stages with output offset storage, a PMOS latch whose inputs are clamped one long diode below vdd |
+| dtc | start c6..c0 stop vbn vbp vdd vss | current-starved coarse ramp (t0) and fine ramp with binary cap_cmim loads, starved from a filtered copy of vbn |
 | phasegen | clk and row controls, stop, all phases | non-overlapping phases, DTC start, strobes, sink enable |
 
 The sub-ADC thresholds are +/-0.1 V differential: the upper StrongARM takes refp = vcalp and

@@ -6,7 +6,7 @@ The comparator now has two auto-zeroed stages ahead of the latch. The first is t
 With one stage, 10 mismatch samples of benches/calcomp.sp at tt_1v20_27c gave a sigma of 0.92 mV. Within each sample the three stored inputs agreed, so the latch offset dominated. With the second stage and 2u x 0.5u latch devices, 20 samples at tt gave 0.45 mV on the same bench (100 ns hold, inputs held at a fixed level). The latch was still the largest term, so the cross-coupled devices were enlarged to 4u x 0.5u (PMOS) and 4u x 1u (NMOS), which load only the latch nodes and not the storage capacitors. The sigma then fell to 0.30 mV. On the present bench, with the changes below, 20 samples at tt give a sigma of 0.45 to 0.49 mV for the three stored inputs and a 3 sigma window of -1.67 to 1.50 mV, inside the specification's +/-2 mV but not yet at the 1 mV design target.
 
 ## Latch at ss
-At ss_1v08_0c the first cut found no trip, because the PMOS latch inputs sat near vdd/2 and the tail kicked them towards vdd. Both storage pairs are now clamped to vlow, one long NMOS diode voltage (0.31 V at ff, 0.37 V at tt, 0.43 V at ss). The NMOS clamps are then well on at ss, and the PMOS latch and second-stage inputs keep more than 0.6 V of gate drive.
+At ss_1v08_0c the first cut found no trip, because the PMOS latch inputs sat near vdd/2 and the tail kicked them towards vdd. Both storage pairs were then clamped to vlow, one long NMOS diode voltage (0.31 V at ff, 0.37 V at tt, 0.43 V at ss), so the NMOS clamps were well on at ss and the PMOS latch and second-stage inputs kept more than 0.6 V of gate drive. The latch inputs have since moved to vhigh, one long PMOS diode voltage below vdd (doc/notes/calcomp-ff-mismatch.md).
 
 ## Hold leakage at 70 C
 With the comparator inputs held at a fixed level while conn was low and a hold of 680 ns (three cycles, as in the column), ff_1v32_70c gave offsets of -1.03 and +1.03 mV at stored inputs of +85 and -85 mV. The hold level moved the storage nodes by the stored input times the gain, down to 0.16 V, and the off clamps and equaliser leaked in proportion to that step. The inputs now float while conn is low, so they keep the last OTA level and the storage nodes stay at their stored voltages. The ff offsets at +/-85 mV dropped to 0.06 mV.

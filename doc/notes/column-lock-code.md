@@ -15,7 +15,25 @@ output and the top-plate parasitics lower the feedback factor. At ff_1v32_70c th
 the amplify phase before the gain reaches 2. The DTC is starved from vbn, but the OTA's tau is set by
 its triode degeneration, which does not follow the bias current.
 
-## Fix, not yet made
-Shorten the OTA's degeneration device (l=8u gives tau near 90 ns, about 25 ns earlier lock) and make the
-DTC's delay follow the degeneration, for example by starving it through a replica of the degeneration
-device, so that the lock code sits near mid-range at every corner.
+## Fix, in part
+The DTC is re-centred on the measured lock, not yet made to follow the OTA. Its coarse ramp capacitor
+is 5.2 um x 5.2 um (was 3.9 um) and its fine ramp takes 9 bias units (was 7), so that at
+tt_1v20_27c t0 is 185 ns and a code 0.79 ns, about 0.003 of gain. benches/dtc.sp then gives:
+
+| Corner | t0 | Step | Delay at code 127 |
+|---|---|---|---|
+| tt_1v20_27c | 185.1 ns | 0.790 ns | 285.4 ns |
+| ss_1v08_0c | 190.5 ns | 0.833 ns | 296.4 ns |
+| ff_1v32_70c | 165.6 ns | 0.642 ns | 247.0 ns |
+
+The OTA reaches a gain of 2 at a 0.4 V residue 242.6, 257.2 and 248.9 ns after release with the
+column's loads (benches/ota_step.sp, doc/notes/ota-step-column-loads.md), so the lock lands near
+code 73 at tt and 80 at ss, and near code 105 to 127 at ff. Scratch column runs of the committed cells
+locked at code 74 in 9 trials at tt and at 76 in 10 trials at ss; an earlier cut (StrongARM tail 2u x
+0.13u) locked at 115 in 9 trials at ff before its run stopped. Runs of the same DTC at crossed
+conditions split the 13 % by which it is faster at ff_1v32_70c: 8.6 % comes from the bcs MIM corner
+(mostly the fine ramp's smallest units) and 5.5 % from the ff MOS corner at 1.32 V and 70 C, mostly
+in the fine ramp's step. The 300 ns range at ss and the ff lock leave no room for more than this
+re-centring; a DTC that follows the OTA's closed-loop tau (a replica of the degenerated half pair, a
+ramp that ends at a level that does not scale with vdd, code capacitors of the OTA's unit size) is
+still to be built.

@@ -55,6 +55,8 @@ tt_1v20_27c, trap, reltol=3e-4.
 | attempt 4b: as 4a, StrongARM SR latch at double length, low-threshold output inverters, strobe rising over about 1 ns, ff, 0 to 12 us | 3 (1.45, 1.82, 4.62 us) | stops at 12.2 us |
 | attempt 4c: as 4b, SR latch at l = 0.5 um with 8 fF on both outputs, ff, 0 to 12 us | 0 | see below |
 | attempt 4c at tt_1v20_27c (with the four-unit CMFB version of doc/notes/cmfb-refresh-phase.md), 0 to 28 us | 3 (6.0, 23.1, 27.5 us; 0.11 a us) | final circuits in the CI run of 17dd305: tt and ss ran to their end, ff stopped at 77.8 us |
+| the repairs of the next round (sink on its own line, DTC re-centred, set B dummies, seven trials after lock), tt, 0 to 28 us | 2 (2.60, 15.92 us; 0.07 a us) | stopped at 27.8 and 21.0 us in two tt runs and at 65.0 us at ff |
+| attempt 5: as above, StrongARM tail 1u x 0.5u in place of 2u x 0.13u, tt, 0 to 30 us | 1 (17.62 us; 0.03 a us) | ran to its end at tt in two runs (42 CPU-minutes each) |
 
 The same deck ran to its end at ss_1v08_0c with the attempt-1 circuit (5 ns steps), so a stop is not
 certain at every corner. Attempt 3 took 62 CPU-minutes against 48 for attempt 2.
@@ -74,6 +76,15 @@ equation had several roots and Newton jumped between them. A few traces went on 
 (dlg_x to 12 V). In attempt 4c the latch's gm is a quarter and its nodes carry 8 fF, so C/h is about
 30 uS; the decision takes 2.0, 2.75 and 1.7 ns at tt, ss and ff in benches/strongarm.sp (was 0.9 to
 1.4 ns), within the 15 ns that the code read-out and the next cycle leave.
+
+## Attempt 5
+Both failures of the next round were again StrongARM decisions inside one step (0.83 ns at 2.60 us,
+0.52 ns at 15.92 us): the latch nodes outl and outr cycled for 100 iterations. With the tail at
+1u x 0.5u the latch current, and with it the rate of the decision, is limited, so a decision spans
+more steps. The trip moves from 94.5 to 101.7 mV at tt_1v20_27c and from 92.1 to 103.2 mV at
+ss_1v08_0c, and the decision from 2.0 to 2.4 ns and from 2.75 to 3.2 ns (benches/strongarm.sp). The
+failure left at 17.62 us is the integration's first iteration driving outl to 1.2e5 V, the PSP model
+without voltage limiting.
 
 ## Open
 Attempt 4 cut the failed attempts to about a third again (0.11 a simulated microsecond at tt, against
