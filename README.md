@@ -21,48 +21,56 @@ references and a calibration comparator, so no replica can mismatch.
 
 ## Results
 
-The figures come from a run of `.ci/run` in a clean clone of commit 17dd305 (`signoff run
-signoff/allset.toml`, 38 minutes on 8 cores, 148 CPU-minutes). Each is a schematic figure (transistors
-with estimated wire loads), because no layout is drawn yet. The commits after it change only README,
-notes and `signoff/pending` text. Every row not met, not measured or not built is listed in
-`signoff/pending`.
+The figures come from a run of `.ci/run` in a clean clone of commit c1aa7cc (`signoff run
+signoff/allset.toml`, SIGNOFF OPEN, 47 minutes on 8 cores, 154 CPU-minutes). Each is a schematic figure (transistors with estimated wire loads), because no
+layout is drawn yet. The commit after it changes only README, notes and `signoff/pending` text. Every
+row not met, not measured or not built is listed in `signoff/pending`.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|---|
-| Largest code error of 16 conversions (column) | 1.0 LSB at tt, 1.5 LSB at every corner | 1.47 LSB (0.65 LSB without the darkest row) | 1.71 LSB | not measured: ngspice stopped at 77.8 us |
-| Column power (column) | 11 uW at tt (stretch 7 uW) | 9.68 uW (sink at 3.3 V: 2.64 uW) | 7.52 uW (not the row's corner) | |
-| Trials to lock (column) | 40 | 9 (code 115) | 7 (code 117) | not measured |
-| Dither after lock (column) | 1 code | not measured: three trials after lock, eight needed | same | same |
-| Transfer-0 error of a full-scale pixel, 1 pF (frontend) | 0.8 mV | 3.03 mV | 1.25 mV | 3.87 mV |
-| Cal comparator offset after auto-zero, mean and 3 sigma of 20 samples (calcomp) | +/-2 mV | within +/-2 mV | within +/-2 mV | -4.52 to 3.83 mV |
-| MDAC loop phase margin (loop) | 55 deg | 90.7 deg | 91.6 deg | 90.7 deg |
+| Largest code error of 16 conversions (column) | 1.0 LSB at tt, 1.5 LSB at every corner | 1.13 LSB | 2.17 LSB | not measured: ngspice stopped at 46.3 us |
+| Column power (column) | 11 uW at tt (stretch 7 uW) | 10.24 uW (sink at 3.3 V: 3.30 uW) | 8.03 uW (not the row's corner) | |
+| Trials to lock (column) | 40 | 9 (code 74) | 10 (code 76) | 9 (code 115), then the run stopped |
+| Dither after lock (column) | 1 code | not measured: seven trials after lock, eight needed | same | same |
+| Transfer-0 error of a full-scale pixel, 1 pF (frontend) | 0.8 mV | 1.54 mV | 1.17 mV | 0.51 mV |
+| Cal comparator offset after auto-zero, 3 sigma of 20 samples (calcomp) | +/-2 mV | -0.78 to 0.67 mV | -0.73 to 0.63 mV | -1.33 to 1.08 mV |
+| MDAC loop phase margin (loop) | 55 deg | 90.8 deg | 91.9 deg | 90.8 deg |
 | CMFB loop phase margin (cmfb) | 45 deg | 89.1 deg | 83.5 deg | 89.3 deg |
-| Start-up to output common mode within 25 mV (startup) | 2 us | 1.72 us | 1.04 us | 1.72 us |
-| Column settling at 1 pF, full-scale pixel (cds) | 0.8 mV | 0.17 mV | 0.24 mV | 0.20 mV |
-| Line excursion at the row start, sela left either way (phasegen) | 0.1 V | 4.5 mV | 3.6 mV | 5.0 mV |
-| Input reset to amplify gap (phasegen) | 1 ns | 1.79 ns | 2.56 ns | 1.53 ns |
+| Start-up to output common mode within 25 mV at the DTC edges (startup) | 2 us | 1.28 us | 1.28 us | 1.62 us |
+| Column settling at 1 pF, full-scale pixel (cds) | 0.8 mV | 0.053 mV | 0.010 mV | 0.065 mV |
+| Line excursion at the row start, sela left either way (phasegen) | 0.1 V | 4.4 mV | 3.6 mV | 4.9 mV |
+| Input reset to amplify gap (phasegen) | 1 ns | 1.80 ns | 2.57 ns | 1.54 ns |
 | Sink off after the signal top plate opens (phasegen) | 10 ns | 24.3 ns | 25.8 ns | 24.1 ns |
-| DTC delay at code 127 (dtc) | 300 ns | 253 ns | 263 ns | 220 ns |
+| DTC delay at code 127 (dtc) | 300 ns | 285 ns | 296 ns | 247 ns |
 | Interstage gain at quarter and full scale (column) | 2.000 +/- 0.015 | not built | not built | not built |
 | DNL, missing codes, SNDR, model agreement (model) | | not built | not built | not built |
 | Loop filter bench and flow | | not built | | |
 
-In the same run the MDAC loop gain is 39.1, 39.0 and 36.0 dB at the three corners, with an OTA gain of
-51.9, 51.6 and 51.5 dB; the common-mode loop gain is 50.7, 48.0 and 47.3 dB. The DTC's t0 is 124.9,
-127.8 and 114.2 ns, with 1.010, 1.064 and 0.831 ns a code and a DNL within 0.09 LSB. The phase generator
-draws 1.44, 1.13 and 2.03 uW with its switch loads (0.54, 0.38 and 0.98 uW without), against a budget of
-1 uW. In the front-end bench vbn is 4.3 to 6.2 mV low at the start of transfer 0 because of the sink's
-turn-off, and the transfer-0 gain at the DTC's reset code is 0.916, 0.927 and 0.837.
+In the same run the MDAC loop gain is 38.6, 38.5 and 35.5 dB at the three corners, with an OTA gain of
+51.9, 51.6 and 51.5 dB. The DTC's t0 is 185.1, 190.5 and 165.6 ns, with 0.790, 0.833 and 0.642 ns a
+code and a DNL within 0.14 LSB. The phase generator draws 1.45, 1.13 and 2.03 uW with its switch loads
+(0.55, 0.38 and 0.98 uW without), against a budget of 1 uW. In the front-end bench vbn is -0.03, +0.56
+and +0.50 mV from its quiet level at the start of transfer 0 (the sink no longer reaches it), and the
+transfer-0 gain at the DTC's reset code is 0.996, 1.003 and 0.929.
 
-The column converts at tt_1v20_27c and ss_1v08_0c. At tt fifteen of the sixteen codes are within
-0.65 LSB; the darkest row (CDS 25 mV, 7.97 LSB) reads 6, 1.47 LSB off, about the 3.0 mV transfer-0
-error that the front-end bench shows (doc/notes/sink-own-bias.md). At ss the codes drift from +1.5 LSB
-at the dark end through 0.1 LSB to -1.6 LSB at the bright end, a slope of about 1.3 %. The installed
-ngspice still stops the ff run (77.8 us, in the conversion rows); the diagnostic build counted 3 failed
-Newton attempts in the first 28 us of the tt deck, against about one a microsecond at the first landing
-(doc/notes/column-timestep.md). Two changes made the column convert: the CMFB now refreshes in the
-amplify phase (doc/notes/cmfb-refresh-phase.md), so the sub-ADC thresholds are back at +/-0.094 V, and
-the StrongARM's output latch is slow enough for the simulator (doc/notes/column-timestep.md).
+The column converts at tt_1v20_27c and ss_1v08_0c and calibrates at every corner. At tt fifteen of the
+sixteen codes are within 0.87 LSB and row 7 (117.63 LSB) reads 116. The same cells with the previous
+calcomp, which is off in conversion, gave 0.86 LSB in a scratch run, so the figure moves by about
+0.3 LSB with small changes (the run's tolerance and the transfer-0 gain, both in `signoff/pending`).
+At ss the codes run from -2.2 LSB at the dark end to +2.0 LSB at the bright end, a transfer-0 gain
+about 1.4 % high. The installed ngspice stopped the ff run at 46.3 us, in the second conversion row,
+after calibration had locked; the diagnostic build counts about 0.03 failed Newton attempts a simulated
+microsecond at tt, against 0.11 before (doc/notes/column-timestep.md). This round's changes:
+
+- The sink hangs on a bias line of its own, so neither its turn-off nor the column's swing reaches vbn
+  (doc/notes/sink-own-bias.md).
+- The DTC is re-centred (t0 185 ns, 0.79 ns a code at tt), so the lock code is 74 at tt and 76 at ss; at
+  ff it is 115, because the DTC does not yet follow the OTA (doc/notes/column-lock-code.md).
+- Set B carries dummy column switches and a dummy short; the transfer-0 short closes with the
+  amplifying set's connection; the StrongARM tail is 1u x 0.5u (decision over more simulator steps).
+- The calcomp's latch inputs are clamped one long diode below vdd (doc/notes/calcomp-ff-mismatch.md).
+- The loop, cds, startup and ota_step benches run the column's own cells and loads.
+- The block benches were run once at the crossed corners, outside CI (doc/notes/crossed-corners.md).
 
 ## Getting started
 
@@ -138,7 +146,8 @@ for each size beside the device. `cells/column.spice` instantiates them with a w
 | phasegen | clk and row controls, stop, all phases | non-overlapping phases, DTC start, strobes, sink enable |
 
 The sub-ADC thresholds are +/-0.1 V differential: the upper StrongARM takes refp = vcalp and
-refn = vcaln, the lower one the same pair crossed.
+refn = vcaln, the lower one the same pair crossed. With its tail at 1u x 0.5u the StrongARM bench trips
+at 101.7 mV at tt_1v20_27c and 103.2 mV at ss_1v08_0c (scratch runs of the committed cell).
 
 ## Benches
 
@@ -149,23 +158,27 @@ reaches the DTC through dac_bridges and the DTC's own input inverters.
 
 | Bench | Deck | Runs in CI | CPU in the CI run | Prints |
 |---|---|---|---|---|
-| column | `benches/column.sp`, `scripts/column_post.py` | 3 corners | about 37 min (tt), 35 min (ss), 36 min (ff, stopped at 77.8 us) | code_NN, max_error_lsb, power_uw, sink_power_3v3_uw, lock_trials, lock_code |
-| frontend | `benches/frontend.sp` | 3 corners | about 9 min each (reltol 1e-4) | t0_error_mv, t0_gain, droop and vbn figures |
-| calcomp | `benches/calcomp.sp` | 20 samples at 3 corners | about 23 min in all | offset_mv (worst of the three stored inputs) |
-| loop | `benches/loop.sp` | 3 corners | about 0.1 min each | phase_margin_deg, a0_db, loop_gain_db |
+| column | `benches/column.sp`, `scripts/column_post.py` | 3 corners | 44 min (tt), 43 min (ss), 22 min (ff, stopped at 46.3 us) | code_NN, max_error_lsb, power_uw, sink_power_3v3_uw, lock_trials, lock_code |
+| frontend | `benches/frontend.sp` | 3 corners | about 3.8 min each (reltol 1e-4) | t0_error_mv, t0_gain, droop and vbn figures |
+| calcomp | `benches/calcomp.sp` | 20 samples at 3 corners | 10 to 16 s a sample | offset_mv (worst of the stored inputs 0 and +/-95 mV), decision_ns |
+| loop | `benches/loop.sp` | 3 corners | 6 to 14 s each | phase_margin_deg, a0_db, loop_gain_db |
 | cmfb | `benches/cmfb.sp` | 3 corners | under 0.1 min each | phase_margin_deg |
-| startup | `benches/startup.sp` | 3 corners and the planted fault | 0.2 min each | settle_us |
-| cds | `benches/cds.sp` | 3 corners | under 0.1 min each | settle_error_mv, settle_error_1pf_mv |
-| phasegen | `benches/phasegen.sp` | 3 corners | about 3 min each | rsti_to_amp_ns, sink_delay_ns, row_start_glitch_v, power_uw |
-| dtc | `benches/dtc.sp` | 3 corners | 0.9 min each | t0_ns, tlsb_ns, range_ns, dnl_max |
+| startup | `benches/startup.sp` | 3 corners and the planted fault | 1.7 to 1.9 min each | settle_us |
+| cds | `benches/cds.sp` | 3 corners | 11 to 13 s each | settle_error_mv, settle_error_1pf_mv |
+| phasegen | `benches/phasegen.sp` | 3 corners | about 2 min each | rsti_to_amp_ns, sink_delay_ns, row_start_glitch_v, power_uw |
+| dtc | `benches/dtc.sp` | 3 corners | 0.8 min each | t0_ns, tlsb_ns, range_ns, dnl_max |
 | cal, ota_step, strongarm, lf_cosim | `benches/*.sp` | not in CI (no row); `make cal` and `signoff sim` | | lock_trials, tau_ns, trip_mv |
 
-CPU times are read from the run folders' time stamps: the column's from the CI run of 17dd305 (38 minutes
-and 148 CPU-minutes in all, on 8 cores), the others from the run of 8ef7b7c (55 minutes, 172
-CPU-minutes), whose benches were not timed again. The column run simulates about 95 us of a
-circuit of about 560 transistors at about 30 CPU-s a simulated microsecond with reltol=3e-4, close to
-its 60-minute budget. reltol=1e-4 would cost 2.2 times as much, and 3e-4 moves the residues by 0.35 to
-0.8 LSB against it (doc/notes/column-simulation-time.md). The front-end bench runs three rows of the
+The loop, cds, startup and ota_step benches instantiate the column's own cells (sampler, capacitor sets,
+MDAC switches, OTA, CMFB and both StrongARMs) with its wire loads, and drive every control through 1 kOhm
+with 1 ns edges. The startup bench reads the output common mode just before each DTC edge, because the
+reset and the strobes move it by design in between (doc/notes/startup-bench-column-loads.md).
+
+CPU times are read from the run folders' time stamps in the CI run of c1aa7cc, on 8 cores shared by
+all benches. The column run simulates about 100 us at tt (15 calibration trials, 16 rows and the ramp's trial) at
+about 26 CPU-s a simulated microsecond with reltol=3e-4, within its 60-minute budget. reltol=1e-4 would cost
+2.2 times as much, and 3e-4 moves the residues by 0.35 to 0.8 LSB against it
+(doc/notes/column-simulation-time.md). The front-end bench runs three rows of the
 column in its own mode of the row timing (mode 2), cut after transfer 0.
 
 ## Open items
