@@ -183,8 +183,8 @@ xbd2nsp b_n2 b_sb vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd
 xshn a_p1 sht a_n1 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xshp a_p1 shtb a_n1 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * dummy short on set B half 1, held off, to load set B like set A
-xdshn b_p1 vss b_n1 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xdshp b_p1 vdd b_n1 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xdshn b_p1 vss b_n1 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ same as xshn, gate off
+xdshp b_p1 vdd b_n1 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ same as xshp, gate off
 * estimated wiring inside the decoder: about 10 um of Metal1 a gate output, diffusion and a
 * via on each stack node; it also keeps a decision from crossing three gates within one time step
 cw_dlg_x dlg_x vss 1f

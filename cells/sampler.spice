@@ -21,10 +21,10 @@ xsn col shs_b a_p1 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsp col shs_bb a_p1 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * dummy column switches on set B half 1, held off, so that both sets carry the same plate load
-xdrn col vss b_n1 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xdrp col vdd b_n1 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xdsn col vss b_p1 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xdsp col vdd b_p1 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xdrn col vss b_n1 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ same as xrn, gate off
+xdrp col vdd b_n1 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ same as xrp, gate off
+xdsn col vss b_p1 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ same as xsn, gate off
+xdsp col vdd b_p1 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ same as xsp, gate off
 
 * set A takes +0.1 V from vcal
 * 1u/2u: the cal sample has a whole cycle to settle
