@@ -28,7 +28,7 @@ row not met, not measured or not built is listed in `signoff/pending`.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|---|
-| Largest code error of 16 conversions (column) | 1.0 LSB at tt, 1.5 LSB at every corner | 1.13 LSB | 2.17 LSB | not measured: ngspice stopped at 46.3 us |
+| Largest code error of 16 conversions (column) | 1.0 LSB at tt, 1.5 LSB at every corner | 1.13 LSB | 2.17 LSB | missed (this run stopped at 46.3 us; a run to the end of the ramp misses 1.5 LSB) |
 | Column power (column) | 11 uW at tt (stretch 7 uW) | 10.24 uW (sink at 3.3 V: 3.30 uW) | 8.03 uW (not the row's corner) | |
 | Trials to lock (column) | 40 | 9 (code 74) | 10 (code 76) | 9 (code 115), then the run stopped |
 | Dither after lock (column) | 1 code | not measured: seven trials after lock, eight needed | same | same |
@@ -119,12 +119,35 @@ After every 8th row a calibration trial of 7 cycles (2.38 us) runs, so 8 rows an
 | 4 | 0 | set A samples +0.1 V from vcal |
 | 5 | 1 | A amplifies with d = 0, B samples |
 | 6 | 0 | B amplifies with d = +1; the cal comparator is connected and strobes at the DTC edge, r(+) |
-| 7 | 1 | the loop filter takes the decision; the new DTC code settles |
+| 7 | 1 | the loop filter takes the decision in the reset (clk high), before this cycle's DTC ramp starts, because the first ramp after a code change that turns a code bit off ends late; the new code then settles |
 
 r(+) - r(-) = 0.1 V [G_Bc (G_At - 2) + G_Ac (G_Bt - 2)], so the loop locks where the transfer gains of both
 sets average 2 and the OTA offset cancels. The loop filter (`rtl/loop_filter.sv`) starts at code 64 with a
 step of 32, moves against the decision, halves the step at each reversal and, at a step of 1, moves only
 after four net equal decisions.
+
+The control inputs take the levels below, as `benches/row_timing.sv` drives them (1 high, 0 low). In a
+row, cds rises at the start of the row, shr falls at 350 ns, the pixel transfer starts at 400 ns, shs
+is high from 450 ns to 880 ns, and cds falls at 890 ns, where cycle 0 starts. The column settling and
+transfer-0 figures hold for this timing. In every cycle clk is high from 10 ns to 30 ns after the cycle
+starts. The forced decisions of a trial need usedec low.
+
+| Slot | cds | shr | shs | first | sela | vcs | cal | cconn | caz | cstb | usedec | fdl | fdh | zero |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Row, CDS window (0 to 890 ns) | 1 | 1 to 350 ns | 450 to 880 ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 |
+| Row, cycle 0 | 0 | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Row, cycles 1, 3, 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |
+| Row, cycles 2, 4, 6 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |
+| Row, cycle 7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 1 |
+| Trial, cycle 1 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
+| Trial, cycle 2 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
+| Trial, cycle 3 | 0 | 0 | 0 | 0 | 1 | 0 | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 0 |
+| Trial, cycle 4 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
+| Trial, cycle 5 | 0 | 0 | 0 | 0 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
+| Trial, cycle 6 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 1 | 0 | 1 | 1 | 0 |
+| Trial, cycle 7 | 0 | 0 | 0 | 0 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
+
+With usedec low, fdh and fdl force d: d = +1 with both high, 0 with fdl alone high, and -1 with both low.
 
 ## Blocks
 
