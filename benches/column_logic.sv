@@ -9,10 +9,10 @@ module column_logic (
     assign {mode, tick, cal_decision} = in_vec;
 
     logic [23:0] timing;
-    logic [7:0] filter;
+    logic [7:0] filter, code_out;
 
     row_timing timing_generator (
-        .in_vec ({mode, filter[7], tick}),
+        .in_vec ({mode, code_out[7], tick}),
         .out_vec(timing)
     );
 
@@ -22,5 +22,22 @@ module column_logic (
         .out_vec(filter)
     );
 
-    assign out_vec = {timing, filter};
+    // Mode 3 holds the DTC code instead: the top of the lock window for the first trial, the
+    // bottom for the second. The code changes at the first filter clock, in trial cycle 7.
+    localparam logic [6:0] HeldHigh = 7'd111;
+    localparam logic [6:0] HeldLow = 7'd16;
+    logic clock_seen, clock_last;
+    always_ff @(posedge tick) begin
+        clock_last <= timing[8];
+        if (timing[8] && !clock_last)
+            clock_seen <= 1'b1;
+    end
+    initial begin
+        clock_seen = 1'b0;
+        clock_last = 1'b0;
+    end
+
+    assign code_out = (mode != 2'd3) ? filter : {1'b0, clock_seen ? HeldLow : HeldHigh};
+
+    assign out_vec = {timing, code_out};
 endmodule

@@ -12,6 +12,7 @@ module row_timing (
     localparam int FirstCycle = 89;
     localparam int StartTicks = 408;
     localparam int LockedTrials = 7;
+    localparam int HeldTrials = 2;
 
     typedef enum logic [1:0] {Start, Trial, Row, Done} slot_t;
 
@@ -31,9 +32,11 @@ module row_timing (
     assign after_next = locked ? after_lock + 1 : 0;
     logic cal_done;
     // The column run leaves calibration so that seven trials follow the lock, the ramp's own trial
-    // among them; the calibration run alone ends nine trials past lock.
+    // among them; the calibration run alone ends nine trials past lock, and the held-code run
+    // (mode 3) after its two trials.
     assign cal_done = (mode == 2'd1) ? (after_next == 9 || trials == 47)
-                                   : (after_next == LockedTrials || trials == 39);
+                    : (mode == 2'd3) ? (trials == HeldTrials - 1)
+                                     : (after_next == LockedTrials || trials == 39);
 
     always_ff @(posedge tick) begin
         t <= t + 1;
@@ -50,7 +53,7 @@ module row_timing (
                 if (row != 0)
                     slot <= Row;
                 else if (cal_done)
-                    slot <= (mode == 2'd1) ? Done : Row;
+                    slot <= (mode == 2'd1 || mode == 2'd3) ? Done : Row;
             end
             Row: if (mode == 2'd2 && t == FirstCycle + CycleTicks) begin
                 t <= 0;

@@ -5,13 +5,15 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (MeasureError, LSB, average_power, assemble_code, code_error, crossings,
-                     decision, lock_statistics, read_wrdata, trial_codes, value_at, worst)
+                     decision, lock_statistics, read_wrdata, trial_codes, value_at, windows, worst)
 
 ROWS = 16
 CYCLES = 8
 SETTLE = 15e-9
 CDS_WINDOW = 0.9e-6
 ROW_LENGTH = 3.62e-6
+TRIAL_LENGTH = 2.38e-6
+PIXEL_SUPPLY = 3.3
 
 
 def convert(data, threshold):
@@ -48,24 +50,46 @@ def convert(data, threshold):
     return rows, results
 
 
-def power(data, vdd, start, stop):
-    """Supply, reference and sink power over the conversion rows and their trial."""
-    time = data["time"]
+def supplies(data, vdd):
+    """Every source of the bench with the voltage at which it delivers its current.
+
+    The sink's current comes from the 3.3 V pixel supply through the source follower.
+    """
     vcm = vdd / 2
-    sources = {
+    return {
         "vdd": (vdd, [-i for i in data["i(vvdd)"]]),
         "vcm": (vcm, [-i for i in data["i(vvcm)"]]),
         "vrefp": (vcm + 0.1, [-i for i in data["i(vvrefp)"]]),
         "vrefn": (vcm - 0.1, [-i for i in data["i(vvrefn)"]]),
         "vcalp": (vcm + 0.05, [-i for i in data["i(vvcalp)"]]),
         "vcaln": (vcm - 0.05, [-i for i in data["i(vvcaln)"]]),
-        # the sink's current, counted at vdd
-        "sink": (vdd, [-i for i in data["i(vvpix)"]]),
+        "pixel": (PIXEL_SUPPLY, [-i for i in data["i(vvpix)"]]),
     }
-    return average_power(time, sources, start, stop)
 
 
-NAMES = ["v(col)", "v(dech)", "v(decl)", "v(first)", "v(cds)", "v(done)", "v(locked_a)", "v(tclk_a)",
+def power_window(data, threshold, rows, done):
+    """Sixteen rows and two trials, as in operation: the trial before the first row, then the rows.
+
+    The last calibration trial ends where the first row starts, so the window opens one trial
+    earlier; cal must be high over that whole trial.
+    """
+    start = rows[0][0] - TRIAL_LENGTH
+    trial = [(begin, end) for begin, end in windows(data["time"], data["v(cal)"], threshold)
+             if begin <= start + 0.05 * TRIAL_LENGTH and abs(end - rows[0][0]) < 0.05 * TRIAL_LENGTH]
+    if not trial:
+        raise MeasureError("no calibration trial just before the first row")
+    return start, done
+
+
+def power(data, vdd, start, stop):
+    """Total power and the share of everything but the pixel supply, over [start, stop]."""
+    sources = supplies(data, vdd)
+    total = average_power(data["time"], sources, start, stop)
+    pixel = {"pixel": sources.pop("pixel")}
+    return total, average_power(data["time"], sources, start, stop), average_power(data["time"], pixel, start, stop)
+
+
+NAMES = ["v(col)", "v(dech)", "v(decl)", "v(first)", "v(cds)", "v(done)", "v(locked_a)", "v(tclk_a)", "v(cal)",
          "v(xcol.stb)", "v(xcol.topan)", "v(xcol.topap)"] + [f"v(c{k})" for k in range(7)] + [
          "i(vvdd)", "i(vvcm)", "i(vvrefp)", "i(vvrefn)", "i(vvcalp)", "i(vvcaln)", "i(vvpix)"]
 
@@ -122,10 +146,10 @@ def main():
         if not done:
             raise MeasureError("the run ended before the row timing reported done")
         print(f"max_error_lsb = {worst(errors):.4f}")
-        print(f"power_uw = {power(data, vdd, rows[0][0], done[0]) * 1e6:.4f}")
-        # the sink's share once more, at the 3.3 V pixel supply that feeds it on a chip
-        sink = {"sink": (3.3, [-i for i in data["i(vvpix)"]])}
-        print(f"sink_power_3v3_uw = {average_power(data['time'], sink, rows[0][0], done[0]) * 1e6:.4f}")
+        total, share, sink = power(data, vdd, *power_window(data, threshold, rows, done[0]))
+        print(f"power_uw = {total * 1e6:.4f}")
+        print(f"power_1v2_uw = {share * 1e6:.4f}")
+        print(f"sink_power_3v3_uw = {sink * 1e6:.4f}")
     except MeasureError as error:
         print(f"column: no conversion figure: {error}", file=sys.stderr)
         failed += 1

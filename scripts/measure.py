@@ -172,3 +172,42 @@ def trial_codes(data, threshold):
         codes.append(code)
         locked.append(value_at(time, data["v(locked_a)"], when) > 0.6)
     return codes, locked
+
+
+def check_residues(data, threshold, cycle=340e-9, trial_cycles=7):
+    """Held code and r(+) - r(-) of every calibration trial in a record.
+
+    Trials run back to back while cal is high, each of trial_cycles cycles. r(-) is the
+    differential OTA output at the DTC edge of trial cycle 3, r(+) the one at the DTC edge
+    of cycle 6. r(+) - r(-) is positive when the transfer gains of the two sets average
+    more than 2.
+    """
+    time = data["time"]
+    length = trial_cycles * cycle
+    starts = []
+    for begin, end in windows(time, data["v(cal)"], threshold):
+        count = round((end - begin) / length)
+        if count < 1 or abs(end - begin - count * length) > 0.1 * cycle:
+            raise MeasureError(f"cal high for {end - begin:.4g} s at {begin:.4g} s, not whole trials")
+        starts += [begin + k * length for k in range(count)]
+    if not starts:
+        raise MeasureError("no complete calibration trial in the record")
+    edges = crossings(time, data["v(xcol.stop)"], threshold)
+    bits = [f"v(c{k})" for k in range(6, -1, -1)]
+    trials = []
+    for start in starts:
+        outputs = []
+        for index in (2, 5):
+            begin = start + index * cycle
+            found = [t for t in edges if begin < t < begin + cycle]
+            if len(found) != 1:
+                raise MeasureError(f"trial at {start:.4g} s: {len(found)} DTC edges in cycle {index + 1}")
+            outputs.append(value_at(time, data["v(xcol.outp)"], found[0])
+                           - value_at(time, data["v(xcol.outn)"], found[0]))
+        # read the code in the middle of the trial, away from the filter clock
+        middle = start + 3.5 * cycle
+        code = 0
+        for name in bits:
+            code = 2 * code + int(value_at(time, data[name], middle) > threshold)
+        trials.append((code, outputs[1] - outputs[0]))
+    return trials

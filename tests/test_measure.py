@@ -8,9 +8,10 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 
+import calrange_post  # noqa: E402
 import column_post  # noqa: E402
-from measure import (LSB, MeasureError, assemble_code, average_power, code_error, crossings,  # noqa: E402
-                     decision, lock_statistics, read_wrdata, trial_codes, value_at, windows, worst)
+from measure import (LSB, MeasureError, assemble_code, average_power, check_residues, code_error,  # noqa: E402
+                     crossings, decision, lock_statistics, read_wrdata, trial_codes, value_at, windows, worst)
 
 
 def ideal_decisions(x, threshold=0.1, offset_high=0.0, offset_low=0.0):
@@ -236,28 +237,108 @@ class Records(unittest.TestCase):
             read_wrdata(self.write(""), [])
 
 
-def synthetic_column(cds_values, vdd=1.2, swap_edges=False):
-    """An ideal column record in the bench's format: 16 rows, ideal decisions."""
+def synthetic_held_trials(trials, edge=250e-9, trial_cycles=7, skip_edge=None):
+    """A held-code record: back-to-back trials of (code, r(-), r(+)), the OTA output stepping at each reset.
+
+    The differential output holds r(-) through cycle 3 and r(+) through cycle 6, and a wrong
+    value in every other cycle, so a read in the wrong cycle shows.
+    """
+    step = 2e-9
+    cycle = 340e-9
+    first = 1e-6
+    names = ["v(cal)", "v(xcol.stop)", "v(xcol.outp)", "v(xcol.outn)"] + [f"v(c{k})" for k in range(7)]
+    data = {name: [] for name in ["time"] + names}
+    stop = first + len(trials) * trial_cycles * cycle + 1e-6
+    for n in range(int(stop / step)):
+        t = n * step
+        values = dict.fromkeys(names, 0.0)
+        index = int((t - first) // (trial_cycles * cycle)) if t >= first else -1
+        code = trials[min(max(index, 0), len(trials) - 1)][0]
+        if 0 <= index < len(trials):
+            values["v(cal)"] = 1.2
+            local = (t - first) - index * trial_cycles * cycle
+            number = int(local // cycle)
+            inside = local - number * cycle
+            values["v(xcol.stop)"] = 1.2 if inside > edge and (index, number) != skip_edge else 0.0
+            _, minus, plus = trials[index]
+            vod = {2: minus, 5: plus}.get(number, 0.3)
+            values["v(xcol.outp)"] = 0.6 + vod / 2
+            values["v(xcol.outn)"] = 0.6 - vod / 2
+        for bit in range(7):
+            values[f"v(c{bit})"] = 1.2 if (code >> bit) & 1 else 0.0
+        data["time"].append(t)
+        for name in names:
+            data[name].append(values[name])
+    return data
+
+
+class HeldTrials(unittest.TestCase):
+    def test_known_residues(self):
+        print("held-code trials: r(+) - r(-) at codes 111 and 16")
+        data = synthetic_held_trials([(111, 0.020, 0.050), (16, 0.050, 0.010)])
+        trials = check_residues(data, 0.6)
+        self.assertEqual([code for code, _ in trials], [111, 16])
+        self.assertAlmostEqual(trials[0][1], 0.030, places=9)
+        self.assertAlmostEqual(trials[1][1], -0.040, places=9)
+        top, bottom = calrange_post.margins(trials)
+        self.assertAlmostEqual(top, 0.030, places=9)
+        self.assertAlmostEqual(bottom, 0.040, places=9)
+
+    def test_codes_in_the_other_order_fail(self):
+        trials = check_residues(synthetic_held_trials([(16, 0.050, 0.010), (111, 0.020, 0.050)]), 0.6)
+        with self.assertRaises(MeasureError):
+            calrange_post.margins(trials)
+
+    def test_missing_edge_and_partial_trial_fail(self):
+        print("held-code trials: a missing DTC edge and a cut trial")
+        data = synthetic_held_trials([(111, 0.02, 0.05), (16, 0.05, 0.01)], skip_edge=(1, 5))
+        with self.assertRaises(MeasureError):
+            check_residues(data, 0.6)
+        data = synthetic_held_trials([(111, 0.02, 0.05)], trial_cycles=5)
+        with self.assertRaises(MeasureError):
+            check_residues(data, 0.6)
+        data = synthetic_held_trials([(111, 0.02, 0.05)])
+        data["v(cal)"] = [0.0] * len(data["time"])
+        with self.assertRaises(MeasureError):
+            check_residues(data, 0.6)
+
+
+def synthetic_column(cds_values, vdd=1.2, swap_edges=False, trial_before=True,
+                     row_current=5e-6, trial_current=5e-6, pixel_current=0.0):
+    """An ideal column record in the bench's format: a trial, 8 rows, a trial, 8 rows, ideal decisions.
+
+    The 1.2 V supply draws row_current in the rows and trial_current in the trials; the
+    pixel supply draws pixel_current in the rows.
+    """
     step = 1e-9
     events = {name: [] for name in column_post.NAMES}
     time = []
-    start = 5e-6
+    trial = column_post.TRIAL_LENGTH
+    first = 5e-6
+    start = first + trial
     rows = []
+    trials = [(first, first + trial)] if trial_before else []
+    row_start = start
     for k, cds in enumerate(cds_values):
-        rows.append((start + k * column_post.ROW_LENGTH, cds, ideal_decisions(0.4 - cds)))
-    stop = start + len(cds_values) * column_post.ROW_LENGTH + 1e-6
+        if k == 8:
+            trials.append((row_start, row_start + trial))
+            row_start += trial
+        rows.append((row_start, cds, ideal_decisions(0.4 - cds)))
+        row_start += column_post.ROW_LENGTH
+    stop = row_start + 1e-6
     count = int(stop / step)
     for n in range(count):
         t = n * step
         time.append(t)
         row = None
-        for row_start, cds, decisions in rows:
-            if row_start <= t < row_start + column_post.ROW_LENGTH:
-                row = (row_start, cds, decisions)
+        for begin, cds, decisions in rows:
+            if begin <= t < begin + column_post.ROW_LENGTH:
+                row = (begin, cds, decisions)
+        in_trial = any(begin <= t < end for begin, end in trials)
         values = dict.fromkeys(column_post.NAMES, 0.0)
         if row:
-            row_start, cds, decisions = row
-            local = t - row_start
+            begin, cds, decisions = row
+            local = t - begin
             values["v(cds)"] = vdd if local < 0.89e-6 else 0.0
             reset_open, signal_open = (0.88e-6, 0.35e-6) if swap_edges else (0.35e-6, 0.88e-6)
             values["v(xcol.topan)"] = vdd if local < reset_open else 0.0
@@ -271,8 +352,10 @@ def synthetic_column(cds_values, vdd=1.2, swap_edges=False):
                 latched = decisions[cycle] if inside > 210e-9 else (decisions[cycle - 1] if cycle else 0)
                 values["v(dech)"] = vdd if latched == 1 else 0.0
                 values["v(decl)"] = vdd if latched >= 0 else 0.0
+            values["i(vvpix)"] = -pixel_current
+        values["v(cal)"] = vdd if in_trial else 0.0
         values["v(done)"] = 1.2 if t > stop - 0.5e-6 else 0.0
-        values["i(vvdd)"] = -5e-6
+        values["i(vvdd)"] = -(trial_current if in_trial else row_current)
         for name in column_post.NAMES:
             events[name].append(values[name])
     events["time"] = time
@@ -290,7 +373,40 @@ class ColumnDecode(unittest.TestCase):
         for (code, reset_level, signal_level, _), cds in zip(results, cds_values):
             self.assertAlmostEqual(reset_level - signal_level, cds, places=6)
             self.assertEqual(code, ideal_code(cds))
-        self.assertAlmostEqual(column_post.power(data, 1.2, rows[0][0], rows[-1][1]), 6e-6, places=9)
+        total, share, sink = column_post.power(data, 1.2, rows[0][0], rows[-1][1])
+        self.assertAlmostEqual(total, 6e-6, places=9)
+        self.assertAlmostEqual(share, 6e-6, places=9)
+        self.assertAlmostEqual(sink, 0.0, places=12)
+
+    def test_power_at_the_delivering_supplies(self):
+        print("column power: the sink's current at 3.3 V, rows and trials 8 to 1")
+        cds_values = [0.0261 + 0.05 * k for k in range(16)]
+        data = synthetic_column(cds_values, row_current=5e-6, trial_current=14e-6, pixel_current=1e-6)
+        rows, _ = column_post.convert(data, 0.6)
+        done = crossings(data["time"], data["v(done)"], 0.6)[0]
+        start, stop = column_post.power_window(data, 0.6, rows, done)
+        self.assertAlmostEqual(start, rows[0][0] - column_post.TRIAL_LENGTH, places=12)
+        total, share, sink = column_post.power(data, 1.2, start, stop)
+        row_time = 16 * column_post.ROW_LENGTH
+        trial_time = 2 * column_post.TRIAL_LENGTH
+        span = stop - start
+        # the window's last microsecond after the rows draws row current and no pixel current
+        vdd_charge = 5e-6 * (row_time + (span - row_time - trial_time)) + 14e-6 * trial_time
+        expected_share = 1.2 * vdd_charge / span
+        expected_sink = 3.3 * 1e-6 * row_time / span
+        self.assertAlmostEqual(share, expected_share, delta=2e-9)
+        self.assertAlmostEqual(sink, expected_sink, delta=2e-9)
+        self.assertAlmostEqual(total, expected_share + expected_sink, delta=4e-9)
+        # the pixel current counted at 1.2 V would be 2.75 times smaller
+        self.assertGreater(sink, 2.5 * 1.2e-6 * row_time / span)
+
+    def test_power_needs_the_trial_before_the_rows(self):
+        cds_values = [0.0261 + 0.05 * k for k in range(16)]
+        data = synthetic_column(cds_values, trial_before=False)
+        rows, _ = column_post.convert(data, 0.6)
+        done = crossings(data["time"], data["v(done)"], 0.6)[0]
+        with self.assertRaises(MeasureError):
+            column_post.power_window(data, 0.6, rows, done)
 
     def test_swapped_edges_fail(self):
         cds_values = [0.025 + 0.05 * k for k in range(16)]
