@@ -4,15 +4,15 @@
 * input pair, degenerated between the sources
 xin_p dp inp sp vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 1.5 uA, moderate inversion, small gate load on the top plates
 xin_n dn inn sn vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 1.5 uA, moderate inversion, small gate load on the top plates
-xdeg sp vdd sn vss sg13_lv_nmos w=0.5u l=11u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ triode near 70 kOhm: tau near 100 ns, lock near 190 ns after release
+xdeg sp sn vss rppd w=0.5u l=120u  $ about 62 kOhm of poly, no supply term: a gain of 2 about 233 ns after release at tt
 
 * NMOS cascodes
 xcasc_n_p outn vcasn dp vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ density of the vcasn replica
 xcasc_n_n outp vcasn dn vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ density of the vcasn replica
 
 * tails, one bank a side so the degeneration carries no DC
-xtail_p sp vbn vss vss sg13_lv_nmos w=1u l=2u m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ 8 bias units a side: 1.5 uA, lock near 190 ns after release
-xtail_n sn vbn vss vss sg13_lv_nmos w=1u l=2u m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ 8 bias units a side: 1.5 uA, lock near 190 ns after release
+xtail_p sp vbn vss vss sg13_lv_nmos w=1u l=2u m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ 8 bias units a side: 1.5 uA, about 93 mV across the degeneration
+xtail_n sn vbn vss vss sg13_lv_nmos w=1u l=2u m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ 8 bias units a side: 1.5 uA, about 93 mV across the degeneration
 
 * PMOS cascodes
 xcasc_p_p outp vcasp up vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ weak inversion, density of the vcasp replica

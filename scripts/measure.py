@@ -174,13 +174,15 @@ def trial_codes(data, threshold):
     return codes, locked
 
 
-def check_residues(data, threshold, cycle=340e-9, trial_cycles=7):
+def check_residues(data, threshold, cycle=340e-9, trial_cycles=7, release=30e-9):
     """Held code and r(+) - r(-) of every calibration trial in a record.
 
     Trials run back to back while cal is high, each of trial_cycles cycles. r(-) is the
     differential OTA output at the DTC edge of trial cycle 3, r(+) the one at the DTC edge
     of cycle 6. r(+) - r(-) is positive when the transfer gains of the two sets average
-    more than 2.
+    more than 2. A cycle's DTC edge must fall in its amplify phase, from the release at
+    clk's fall to the end of the cycle; an edge of the cycle before, late into this one,
+    does not count.
     """
     time = data["time"]
     length = trial_cycles * cycle
@@ -199,7 +201,7 @@ def check_residues(data, threshold, cycle=340e-9, trial_cycles=7):
         outputs = []
         for index in (2, 5):
             begin = start + index * cycle
-            found = [t for t in edges if begin < t < begin + cycle]
+            found = [t for t in edges if begin + release < t < begin + cycle]
             if len(found) != 1:
                 raise MeasureError(f"trial at {start:.4g} s: {len(found)} DTC edges in cycle {index + 1}")
             outputs.append(value_at(time, data["v(xcol.outp)"], found[0])

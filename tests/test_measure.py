@@ -237,7 +237,7 @@ class Records(unittest.TestCase):
             read_wrdata(self.write(""), [])
 
 
-def synthetic_held_trials(trials, edge=250e-9, trial_cycles=7, skip_edge=None):
+def synthetic_held_trials(trials, edge=250e-9, trial_cycles=7, skip_edge=None, late=False):
     """A held-code record: back-to-back trials of (code, r(-), r(+)), the OTA output stepping at each reset.
 
     The differential output holds r(-) through cycle 3 and r(+) through cycle 6, and a wrong
@@ -260,6 +260,9 @@ def synthetic_held_trials(trials, edge=250e-9, trial_cycles=7, skip_edge=None):
             number = int(local // cycle)
             inside = local - number * cycle
             values["v(xcol.stop)"] = 1.2 if inside > edge and (index, number) != skip_edge else 0.0
+            # a DTC edge that runs past its cycle lands 4 ns into the next one
+            if late:
+                values["v(xcol.stop)"] = 1.2 if 4e-9 < inside < 300e-9 else 0.0
             _, minus, plus = trials[index]
             vod = {2: minus, 5: plus}.get(number, 0.3)
             values["v(xcol.outp)"] = 0.6 + vod / 2
@@ -283,6 +286,12 @@ class HeldTrials(unittest.TestCase):
         top, bottom = calrange_post.margins(trials)
         self.assertAlmostEqual(top, 0.030, places=9)
         self.assertAlmostEqual(bottom, 0.040, places=9)
+
+    def test_edge_past_the_cycle_fails(self):
+        print("held-code trials: DTC edges that run past their cycle")
+        data = synthetic_held_trials([(111, 0.02, 0.05), (16, 0.05, 0.01)], late=True)
+        with self.assertRaises(MeasureError):
+            check_residues(data, 0.6)
 
     def test_codes_in_the_other_order_fail(self):
         trials = check_residues(synthetic_held_trials([(16, 0.050, 0.010), (111, 0.020, 0.050)]), 0.6)

@@ -21,23 +21,24 @@ references and a calibration comparator, so no replica can mismatch.
 
 ## Results
 
-The figures come from a run of `.ci/run` in a clean clone of commit c1aa7cc (`signoff run
-signoff/allset.toml`, SIGNOFF OPEN, 47 minutes on 8 cores, 154 CPU-minutes). Each is a schematic figure (transistors with estimated wire loads), because no
-layout is drawn yet. The commit after it changes only README, notes and `signoff/pending` text. Every
-row not met, not measured or not built is listed in `signoff/pending`.
+The figures come from `signoff sim` runs of the committed cells and benches in a scratch copy of the
+project, one ngspice thread a run, with the configuration that CI runs (`signoff/allset.toml`). Each is
+a schematic figure (transistors with estimated wire loads), because no layout is drawn yet. Every row
+not met, not measured or not built is listed in `signoff/pending`.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|---|
-| Largest code error of 16 conversions (column) | 1.0 LSB at tt, 1.5 LSB at every corner | 1.13 LSB | 2.17 LSB | missed (this run stopped at 46.3 us; a run to the end of the ramp misses 1.5 LSB) |
-| Column power (column) | 11 uW at tt (stretch 7 uW) | 10.24 uW (sink at 3.3 V: 3.30 uW) | 8.03 uW (not the row's corner) | |
-| Trials to lock (column) | 40 | 9 (code 74) | 10 (code 76) | 9 (code 115), then the run stopped |
+| Largest code error of 16 conversions (column) | 1.0 LSB at tt, 1.5 LSB at every corner | 1.004 LSB | 0.97 LSB | 1.35 LSB |
+| Column power (column) | 11 uW at tt (stretch 7 uW) | 12.08 uW | 9.74 uW (not the row's corner) | 16.46 uW (not the row's corner) |
+| Trials to lock (column) | 40 | 8 (code 56) | 10 (code 64) | 10 (code 76) |
 | Dither after lock (column) | 1 code | not measured: seven trials after lock, eight needed | same | same |
-| Transfer-0 error of a full-scale pixel, 1 pF (frontend) | 0.8 mV | 1.54 mV | 1.17 mV | 0.51 mV |
+| Calibration range, margins at codes 111 and 16 (calrange) | 0 mV, four crossings a corner | see below | see below | see below |
+| Transfer-0 error of a full-scale pixel, 1 pF (frontend) | 0.8 mV | 1.12 mV | 3.08 mV | 0.074 mV |
 | Cal comparator offset after auto-zero, 3 sigma of 20 samples (calcomp) | +/-2 mV | -0.78 to 0.67 mV | -0.73 to 0.63 mV | -1.33 to 1.08 mV |
-| MDAC loop phase margin (loop) | 55 deg | 90.8 deg | 91.9 deg | 90.8 deg |
-| CMFB loop phase margin (cmfb) | 45 deg | 89.1 deg | 83.5 deg | 89.3 deg |
+| MDAC loop phase margin (loop) | 55 deg | 90.7 deg | 91.9 deg | 90.7 deg |
+| CMFB loop phase margin (cmfb) | 45 deg | 88.7 deg | 83.6 deg | 89.3 deg |
 | Start-up to output common mode within 25 mV at the DTC edges (startup) | 2 us | 1.28 us | 1.28 us | 1.62 us |
-| Column settling at 1 pF, full-scale pixel (cds) | 0.8 mV | 0.053 mV | 0.010 mV | 0.065 mV |
+| Column settling at 1 pF, full-scale pixel (cds) | 0.8 mV | 0.063 mV | 0.022 mV | 0.072 mV |
 | Line excursion at the row start, sela left either way (phasegen) | 0.1 V | 4.4 mV | 3.6 mV | 4.9 mV |
 | Input reset to amplify gap (phasegen) | 1 ns | 1.80 ns | 2.57 ns | 1.54 ns |
 | Sink off after the signal top plate opens (phasegen) | 10 ns | 24.3 ns | 25.8 ns | 24.1 ns |
@@ -46,31 +47,30 @@ row not met, not measured or not built is listed in `signoff/pending`.
 | DNL, missing codes, SNDR, model agreement (model) | | not built | not built | not built |
 | Loop filter bench and flow | | not built | | |
 
-In the same run the MDAC loop gain is 38.6, 38.5 and 35.5 dB at the three corners, with an OTA gain of
-51.9, 51.6 and 51.5 dB. The DTC's t0 is 185.1, 190.5 and 165.6 ns, with 0.790, 0.833 and 0.642 ns a
-code and a DNL within 0.14 LSB. The phase generator draws 1.45, 1.13 and 2.03 uW with its switch loads
-(0.55, 0.38 and 0.98 uW without), against a budget of 1 uW. In the front-end bench vbn is -0.03, +0.56
-and +0.50 mV from its quiet level at the start of transfer 0 (the sink no longer reaches it), and the
-transfer-0 gain at the DTC's reset code is 0.996, 1.003 and 0.929.
+The column power is counted at the supplies that deliver it: at tt_1v20_27c 9.10 uW come from the
+1.2 V supply and the references and 2.98 uW from the 3.3 V pixel supply through the sink, over the
+trial before the ramp, the 16 rows and the ramp's trial.
 
-The column converts at tt_1v20_27c and ss_1v08_0c and calibrates at every corner. At tt fifteen of the
-sixteen codes are within 0.87 LSB and row 7 (117.63 LSB) reads 116. The same cells with the previous
-calcomp, which is off in conversion, gave 0.86 LSB in a scratch run, so the figure moves by about
-0.3 LSB with small changes (the run's tolerance and the transfer-0 gain, both in `signoff/pending`).
-At ss the codes run from -2.2 LSB at the dark end to +2.0 LSB at the bright end, a transfer-0 gain
-about 1.4 % high. The installed ngspice stopped the ff run at 46.3 us, in the second conversion row,
-after calibration had locked; the diagnostic build counts about 0.03 failed Newton attempts a simulated
-microsecond at tt, against 0.11 before (doc/notes/column-timestep.md). This round's changes:
+The held-code bench gives the calibration margins below at the crossings of 1.08 and 1.32 V with 0 and
+70 C, in mV, as r(+) - r(-) at code 111 over r(-) - r(+) at code 16. Both are positive where a gain of 2
+lies between the two codes.
 
-- The sink hangs on a bias line of its own, so neither its turn-off nor the column's swing reaches vbn
-  (doc/notes/sink-own-bias.md).
-- The DTC is re-centred (t0 185 ns, 0.79 ns a code at tt), so the lock code is 74 at tt and 76 at ss; at
-  ff it is 115, because the DTC does not yet follow the OTA (doc/notes/column-lock-code.md).
-- Set B carries dummy column switches and a dummy short; the transfer-0 short closes with the
-  amplifying set's connection; the StrongARM tail is 1u x 0.5u (decision over more simulator steps).
-- The calcomp's latch inputs are clamped one long diode below vdd (doc/notes/calcomp-ff-mismatch.md).
-- The loop, cds, startup and ota_step benches run the column's own cells and loads.
-- The block benches were run once at the crossed corners, outside CI (doc/notes/crossed-corners.md).
+| Corner | 1.08 V 0 C | 1.32 V 0 C | 1.08 V 70 C | 1.32 V 70 C |
+|---|---|---|---|---|
+| tt | 35.5 / 50.8 | 67.8 / 17.2 | 9.6 / 69.2 | 43.4 / 38.3 |
+| ss (wcs passives) | 35.8 / 46.9 | none: code 111 ends after its cycle | 7.9 / 69.9 | none: code 111 ends after its cycle |
+| ff (bcs passives) | 34.9 / 48.4 | none: ngspice stopped at 9 ns | 3.9 / 73.0 | 26.8 / 51.8 |
+
+The column calibrates and converts at tt_1v20_27c, ss_1v08_0c and ff_1v32_70c. It calibrates at the
+crossings of supply and temperature except at slow process and 1.32 V, where the DTC's upper codes run
+past the cycle because the DTC's delay grows with the supply while the OTA's does not
+(doc/notes/calibration-range.md). At tt fifteen of the sixteen codes are within 0.70 LSB and the
+darkest row (7.50 LSB) reads 8. The OTA's degeneration is a poly resistor, so its settling no longer
+slows at low supply and heat, and the ff run reaches the end of its ramp. The DTC still grows with the
+supply, so at tt the lock code falls from about 72 at 1.08 V to about 35 at 1.32 V (0 C). In the front-end bench
+vbn is 0.56, 0.06 and 0.50 mV from its quiet level at the start of transfer 0 and the transfer-0 gain at
+the DTC's reset code is 1.012, 1.009 and 0.990. The phase generator draws 1.45, 1.13 and 2.03 uW with
+its switch loads, against a budget of 1 uW.
 
 ## Getting started
 
@@ -157,11 +157,11 @@ for each size beside the device. `cells/column.spice` instantiates them with a w
 | Cell | Ports | Content |
 |---|---|---|
 | bias | ibias vbn vbp vdd vss | 200 nA into a cascoded NMOS diode (vbn) and a PMOS diode (vbp) |
-| sink | col en vbp vdd vss | 16 units, 3.2 uA, on in the CDS window only, on a bias line of its own (two diode units at 400 nA and 12 x 12 um of cap_cmim) |
+| sink | col en vbp vdd vss | 15 units, 3.0 uA, on in the CDS window only, on a bias line of its own (two diode units at 400 nA and 12 x 12 um of cap_cmim) |
 | sampler | col, set bottom plates, vcalp vcaln, shr_b shs_b cala calb | column and vcal transmission gates |
 | mdac_caps | top and bottom plates of each half, set and side | 68 unit cap_cmim of 3 x 3 um |
 | mdac_switches | plates, OTA inputs and outputs, vcmi vcm vrefp vrefn, decisions, phases | DAC, reset, tracking and amplify switches and the DAC decoder |
-| ota | inp inn outp outn cmfb vcmi vcm hold vbn vbp vdd vss | telescopic, degenerated NMOS pair, PMOS loads (three small units on cmfb), vcmi and cascode replicas, vcmi hold for the CDS window |
+| ota | inp inn outp outn cmfb vcmi vcm hold vbn vbp vdd vss | telescopic, NMOS pair degenerated by a poly resistor (rppd, about 62 kOhm), PMOS loads (three small units on cmfb), vcmi and cascode replicas, vcmi hold for the CDS window |
 | cmfb | outp outn vcm cmfb rst stop vbn vbp vdd vss | switched-capacitor CMFB: the refresh capacitors sense from the end of the reset to the DTC edge and are charged to vcm - vbp otherwise |
 | strongarm | inp inn refp refn zero stb dec decb vdd vss | sub-ADC comparator with a slow output SR latch, used twice; zero opens the reference pair for the last cycle |
 | calcomp | inp inn conn az stb en dec vbn vbp vdd vss | two auto-zeroed gain stages with output offset storage, a PMOS latch whose inputs are clamped one long diode below vdd |
@@ -179,17 +179,18 @@ one Verilator model through d_cosim that holds the bench's row timing generator 
 and the loop filter, because ngspice cannot hold two Verilator models in one run. The loop filter's code
 reaches the DTC through dac_bridges and the DTC's own input inverters.
 
-| Bench | Deck | Runs in CI | CPU in the CI run | Prints |
+| Bench | Deck | Runs in CI | CPU a run | Prints |
 |---|---|---|---|---|
-| column | `benches/column.sp`, `scripts/column_post.py` | 3 corners | 44 min (tt), 43 min (ss), 22 min (ff, stopped at 46.3 us) | code_NN, max_error_lsb, power_uw, sink_power_3v3_uw, lock_trials, lock_code |
-| frontend | `benches/frontend.sp` | 3 corners | about 3.8 min each (reltol 1e-4) | t0_error_mv, t0_gain, droop and vbn figures |
+| column | `benches/column.sp`, `scripts/column_post.py` | 3 corners | 34 min (tt), 35 min (ss), 37 min (ff) | code_NN, max_error_lsb, power_uw, power_1v2_uw, sink_power_3v3_uw, lock_trials, lock_code |
+| calrange | `benches/calrange.sp`, `scripts/calrange_post.py` | 3 corners at the four crossings of 1.08 and 1.32 V with 0 and 70 C | 3.5 to 4 min | gain_margin_top_mv, gain_margin_bottom_mv |
+| frontend | `benches/frontend.sp` | 3 corners | about 3.5 min each (reltol 1e-4) | t0_error_mv, t0_gain, droop and vbn figures |
 | calcomp | `benches/calcomp.sp` | 20 samples at 3 corners | 10 to 16 s a sample | offset_mv (worst of the stored inputs 0 and +/-95 mV), decision_ns |
 | loop | `benches/loop.sp` | 3 corners | 6 to 14 s each | phase_margin_deg, a0_db, loop_gain_db |
 | cmfb | `benches/cmfb.sp` | 3 corners | under 0.1 min each | phase_margin_deg |
-| startup | `benches/startup.sp` | 3 corners and the planted fault | 1.7 to 1.9 min each | settle_us |
-| cds | `benches/cds.sp` | 3 corners | 11 to 13 s each | settle_error_mv, settle_error_1pf_mv |
+| startup | `benches/startup.sp` | 3 corners and the planted fault | about 1.5 min each | settle_us |
+| cds | `benches/cds.sp` | 3 corners | about 14 s each | settle_error_mv, settle_error_1pf_mv |
 | phasegen | `benches/phasegen.sp` | 3 corners | about 2 min each | rsti_to_amp_ns, sink_delay_ns, row_start_glitch_v, power_uw |
-| dtc | `benches/dtc.sp` | 3 corners | 0.8 min each | t0_ns, tlsb_ns, range_ns, dnl_max |
+| dtc | `benches/dtc.sp` | 3 corners, and the four crossings at each | about 0.7 min each | t0_ns, tlsb_ns, range_ns, dnl_max |
 | cal, ota_step, strongarm, lf_cosim | `benches/*.sp` | not in CI (no row); `make cal` and `signoff sim` | | lock_trials, tau_ns, trip_mv |
 
 The loop, cds, startup and ota_step benches instantiate the column's own cells (sampler, capacitor sets,
@@ -197,12 +198,15 @@ MDAC switches, OTA, CMFB and both StrongARMs) with its wire loads, and drive eve
 with 1 ns edges. The startup bench reads the output common mode just before each DTC edge, because the
 reset and the strobes move it by design in between (doc/notes/startup-bench-column-loads.md).
 
-CPU times are read from the run folders' time stamps in the CI run of c1aa7cc, on 8 cores shared by
-all benches. The column run simulates about 100 us at tt (15 calibration trials, 16 rows and the ramp's trial) at
-about 26 CPU-s a simulated microsecond with reltol=3e-4, within its 60-minute budget. reltol=1e-4 would cost
+CPU times are read from the run folders' time stamps in the scratch runs of the committed cells, on 8
+cores shared by all benches. The column run simulates about 100 us at tt (15 calibration trials, 16 rows
+and the ramp's trial) at about 20 CPU-s a simulated microsecond with reltol=3e-4, within its 60-minute
+budget. reltol=1e-4 would cost
 2.2 times as much, and 3e-4 moves the residues by 0.35 to 0.8 LSB against it
 (doc/notes/column-simulation-time.md). The front-end bench runs three rows of the
-column in its own mode of the row timing (mode 2), cut after transfer 0.
+column in its own mode of the row timing (mode 2), cut after transfer 0. The calibration-range bench
+runs the column in mode 3, where the bench's logic holds the DTC code at 111 for one calibration trial
+and at 16 for the next, after the twelve idle cycles of the start.
 
 ## Open items
 
