@@ -21,10 +21,11 @@ references and a calibration comparator, so no replica can mismatch.
 
 ## Results
 
-The figures come from `signoff sim` runs of the committed cells and benches in a scratch copy of the
-project, one ngspice thread a run, with the configuration that CI runs (`signoff/allset.toml`). Each is
-a schematic figure (transistors with estimated wire loads), because no layout is drawn yet. Every row
-not met, not measured or not built is listed in `signoff/pending`.
+The figures come from a run of `.ci/run` in a clean clone of commit eca46c8 (`signoff run
+signoff/allset.toml`, SIGNOFF OPEN, 41 minutes on 8 cores, 191 CPU-minutes), and the twelve-crossing
+table from the same run. Each is a schematic figure (transistors with estimated wire loads), because no
+layout is drawn yet. The commit after it changes only README text. Every row not met, not measured or
+not built is listed in `signoff/pending`.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|---|
@@ -61,9 +62,10 @@ lies between the two codes.
 | ss (wcs passives) | 35.8 / 46.9 | none: code 111 ends after its cycle | 7.9 / 69.9 | none: code 111 ends after its cycle |
 | ff (bcs passives) | 34.9 / 48.4 | none: ngspice stopped at 9 ns | 3.9 / 73.0 | 26.8 / 51.8 |
 
-The column calibrates and converts at tt_1v20_27c, ss_1v08_0c and ff_1v32_70c. It calibrates at the
-crossings of supply and temperature except at slow process and 1.32 V, where the DTC's upper codes run
-past the cycle because the DTC's delay grows with the supply while the OTA's does not
+The column calibrates and converts at tt_1v20_27c, ss_1v08_0c and ff_1v32_70c. At the crossings of
+supply and temperature a gain of 2 lies between codes 16 and 111 in ten of twelve cases. At slow process
+and 1.32 V the DTC's upper codes run past the cycle, because the DTC's delay grows with the supply while
+the OTA's does not, and at ff 1.32 V 0 C the installed ngspice stops the deck
 (doc/notes/calibration-range.md). At tt fifteen of the sixteen codes are within 0.70 LSB and the
 darkest row (7.50 LSB) reads 8. The OTA's degeneration is a poly resistor, so its settling no longer
 slows at low supply and heat, and the ff run reaches the end of its ramp. The DTC still grows with the
@@ -179,18 +181,18 @@ one Verilator model through d_cosim that holds the bench's row timing generator 
 and the loop filter, because ngspice cannot hold two Verilator models in one run. The loop filter's code
 reaches the DTC through dac_bridges and the DTC's own input inverters.
 
-| Bench | Deck | Runs in CI | CPU a run | Prints |
+| Bench | Deck | Runs in CI | CPU in the CI run | Prints |
 |---|---|---|---|---|
-| column | `benches/column.sp`, `scripts/column_post.py` | 3 corners | 34 min (tt), 35 min (ss), 37 min (ff) | code_NN, max_error_lsb, power_uw, power_1v2_uw, sink_power_3v3_uw, lock_trials, lock_code |
-| calrange | `benches/calrange.sp`, `scripts/calrange_post.py` | 3 corners at the four crossings of 1.08 and 1.32 V with 0 and 70 C | 3.5 to 4 min | gain_margin_top_mv, gain_margin_bottom_mv |
-| frontend | `benches/frontend.sp` | 3 corners | about 3.5 min each (reltol 1e-4) | t0_error_mv, t0_gain, droop and vbn figures |
-| calcomp | `benches/calcomp.sp` | 20 samples at 3 corners | 10 to 16 s a sample | offset_mv (worst of the stored inputs 0 and +/-95 mV), decision_ns |
-| loop | `benches/loop.sp` | 3 corners | 6 to 14 s each | phase_margin_deg, a0_db, loop_gain_db |
+| column | `benches/column.sp`, `scripts/column_post.py` | 3 corners | 35 min (tt), 36 min (ss), 39 min (ff) | code_NN, max_error_lsb, power_uw, power_1v2_uw, sink_power_3v3_uw, lock_trials, lock_code |
+| calrange | `benches/calrange.sp`, `scripts/calrange_post.py` | 3 corners at the four crossings of 1.08 and 1.32 V with 0 and 70 C | 3.1 to 3.9 min (0.2 min where ngspice stops) | gain_margin_top_mv, gain_margin_bottom_mv |
+| frontend | `benches/frontend.sp` | 3 corners | about 2.8 min each (reltol 1e-4) | t0_error_mv, t0_gain, droop and vbn figures |
+| calcomp | `benches/calcomp.sp` | 20 samples at 3 corners | 6 to 10 s a sample | offset_mv (worst of the stored inputs 0 and +/-95 mV), decision_ns |
+| loop | `benches/loop.sp` | 3 corners | 4 to 11 s each | phase_margin_deg, a0_db, loop_gain_db |
 | cmfb | `benches/cmfb.sp` | 3 corners | under 0.1 min each | phase_margin_deg |
-| startup | `benches/startup.sp` | 3 corners and the planted fault | about 1.5 min each | settle_us |
-| cds | `benches/cds.sp` | 3 corners | about 14 s each | settle_error_mv, settle_error_1pf_mv |
-| phasegen | `benches/phasegen.sp` | 3 corners | about 2 min each | rsti_to_amp_ns, sink_delay_ns, row_start_glitch_v, power_uw |
-| dtc | `benches/dtc.sp` | 3 corners, and the four crossings at each | about 0.7 min each | t0_ns, tlsb_ns, range_ns, dnl_max |
+| startup | `benches/startup.sp` | 3 corners and the planted fault | about 1.4 min each | settle_us |
+| cds | `benches/cds.sp` | 3 corners | about 10 s each | settle_error_mv, settle_error_1pf_mv |
+| phasegen | `benches/phasegen.sp` | 3 corners | about 1.4 min each | rsti_to_amp_ns, sink_delay_ns, row_start_glitch_v, power_uw |
+| dtc | `benches/dtc.sp` | 3 corners, and the four crossings at each | 32 to 45 s each | t0_ns, tlsb_ns, range_ns, dnl_max |
 | cal, ota_step, strongarm, lf_cosim | `benches/*.sp` | not in CI (no row); `make cal` and `signoff sim` | | lock_trials, tau_ns, trip_mv |
 
 The loop, cds, startup and ota_step benches instantiate the column's own cells (sampler, capacitor sets,
@@ -198,8 +200,8 @@ MDAC switches, OTA, CMFB and both StrongARMs) with its wire loads, and drive eve
 with 1 ns edges. The startup bench reads the output common mode just before each DTC edge, because the
 reset and the strobes move it by design in between (doc/notes/startup-bench-column-loads.md).
 
-CPU times are read from the run folders' time stamps in the scratch runs of the committed cells, on 8
-cores shared by all benches. The column run simulates about 100 us at tt (15 calibration trials, 16 rows
+CPU times are read from the run folders' time stamps in the CI run of eca46c8, on 8 cores shared by
+all benches. The column run simulates about 100 us at tt (15 calibration trials, 16 rows
 and the ramp's trial) at about 20 CPU-s a simulated microsecond with reltol=3e-4, within its 60-minute
 budget. reltol=1e-4 would cost
 2.2 times as much, and 3e-4 moves the residues by 0.35 to 0.8 LSB against it
