@@ -24,7 +24,7 @@ references and a calibration comparator, so no replica can mismatch.
 The figures come from a run of `.ci/run` in a clean clone of commit eca46c8 (`signoff run
 signoff/allset.toml`, SIGNOFF OPEN, 41 minutes on 8 cores, 191 CPU-minutes), and the twelve-crossing
 table from the same run. Each is a schematic figure (transistors with estimated wire loads), because no
-layout is drawn yet. The commit after it changes only README text. Every row not met, not measured or
+layout is drawn yet. The commit after it changes only README and `signoff/pending` text. Every row not met, not measured or
 not built is listed in `signoff/pending`.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
