@@ -11,8 +11,8 @@ xcasc_n_p outn vcasn dp vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=
 xcasc_n_n outp vcasn dn vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ density of the vcasn replica
 
 * tails, one bank a side so the degeneration carries no DC
-xtail_p sp vbn vss vss sg13_lv_nmos w=1u l=2u m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ 8 bias units a side: 1.5 uA, about 93 mV across the degeneration
-xtail_n sn vbn vss vss sg13_lv_nmos w=1u l=2u m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ 8 bias units a side: 1.5 uA, about 93 mV across the degeneration
+xtail_p sp vbn vss vss sg13_lv_nmos w=1u l=2u m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ 8 bias units a side: 1.5 uA; with 62 kOhm a linear range near 93 mV
+xtail_n sn vbn vss vss sg13_lv_nmos w=1u l=2u m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ 8 bias units a side: 1.5 uA; with 62 kOhm a linear range near 93 mV
 
 * PMOS cascodes
 xcasc_p_p outp vcasp up vdd sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ weak inversion, density of the vcasp replica
