@@ -95,7 +95,7 @@ xswitches a_tp a_tn a_p1 a_n1 a_p2 a_n2 a_fp a_fn b_tp b_tn b_p1 b_n1 b_p2 b_n2 
 + inp inn outp outn vcmi vcm vrefp vrefn 0 0 usedec fdl fdh
 + rsti rstib rsto rstob ampa ampab ampb ampbb topap topapb topan topanb topb topbb
 + bota botab botb botbb daca1 daca2 dacb sht shtb vdd 0 mdac_switches
-xota inp inn outp outn cmfb vcmi vcm cds vbn vbp vdd 0 ota
+xota inp inn outp outn cmfb vcmi cds vbn vbp vdd 0 ota
 xcmfb outp outn vcm cmfb rsto stop vbn vbp vdd 0 cmfb
 xwires a_tp a_tn a_p1 a_n1 a_p2 a_n2 a_fp a_fn b_tp b_tn b_p1 b_n1 b_p2 b_n2 b_fp b_fn
 + inp inn outp outn vcmi col

@@ -37,7 +37,7 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 
 xbias ibias vbn vbp vdd vss bias
-xota inp_g inn_g outp outn cm_g vcmi vcm vss vbn vbp vdd vss ota
+xota inp_g inn_g outp outn cm_g vcmi vss vbn vbp vdd vss ota
 xcmfb outp outn vcm cm_f rst vss vbn vbp vdd vss cmfb
 
 * amplifying set A, d = 0: one Cs half on each reference

@@ -1,5 +1,5 @@
 * allset column bench: pixel, row timing, references, bias and the column
-* Decks set mode1/mode0 (0 column, 1 calibration only, 2 front end), the pixel's cdsbase, cdsstep
+* Decks set mode2/mode1/mode0 (0 column, 1 calibration only, 2 front end, 3 held code, 4 end rows), the pixel's cdsbase, cdsstep
 * and row weights w3 to w0, and the column load ccol, then include this file.
 
 .include $ROOT/cells/column.spice
@@ -35,11 +35,12 @@ ccol col 0 {ccol}
 vtickctl tickctl 0 0
 atick tickctl tick tick_osc
 .model tick_osc d_osc(cntl_array=[-1 1] freq_array=[100e6 100e6] duty_cycle=0.5 rise_delay=1e-12 fall_delay=1e-12)
+vmode2 mode2_a 0 {mode2}
 vmode1 mode1_a 0 {mode1}
 vmode0 mode0_a 0 {mode0}
-amodeb [mode1_a mode0_a] [mode1 mode0] bridge_in
+amodeb [mode2_a mode1_a mode0_a] [mode2 mode1 mode0] bridge_in
 acald [caldec] [caldec_d] bridge_in
-alogic [mode1 mode0 tick caldec_d] [clk_d sela_d cds_d shr_d shs_d first_d vcs_d caz_d cstb_d cconn_d cal_d
+alogic [mode2 mode1 mode0 tick caldec_d] [clk_d sela_d cds_d shr_d shs_d first_d vcs_d caz_d cstb_d cconn_d cal_d
 + usedec_d fdl_d fdh_d zero_d tclk lfrst txd_d done_d conv_d row3_d row2_d row1_d row0_d
 + locked c6_d c5_d c4_d c3_d c2_d c1_d c0_d] column_logic
 .model column_logic d_cosim(simulation="$ROOT/build/cosim/column_logic.so")

@@ -1,10 +1,10 @@
 // Column bench logic: the row timing generator and the loop filter in one model
 // ngspice cannot load two Verilator models into one run, so the bench wraps both.
 module column_logic (
-    input  logic [3:0]  in_vec,
+    input  logic [4:0]  in_vec,
     output logic [31:0] out_vec
 );
-    logic [1:0] mode;
+    logic [2:0] mode;
     logic tick, cal_decision;
     assign {mode, tick, cal_decision} = in_vec;
 
@@ -37,7 +37,7 @@ module column_logic (
         clock_last = 1'b0;
     end
 
-    assign code_out = (mode != 2'd3) ? filter : {1'b0, clock_seen ? HeldLow : HeldHigh};
+    assign code_out = (mode != 3'd3) ? filter : {1'b0, clock_seen ? HeldLow : HeldHigh};
 
     assign out_vec = {timing, code_out};
 endmodule

@@ -111,7 +111,7 @@ xswitches a_tp a_tn a_p1 a_n1 a_p2 a_n2 a_fp a_fn b_tp b_tn b_p1 b_n1 b_p2 b_n2 
 + inp_g inn_g outp outn vcmi vcm vrefp vrefn decl dech usedec fdl fdh
 + rsti rstib rsto rstob ampa ampab ampb ampbb topap topapb topan topanb topb topbb
 + bota botab botb botbb daca1 daca2 dacb sht shtb vdd vss mdac_switches
-xota inp_g inn_g outp outn cmfb vcmi vcm cds vbn vbp vdd vss ota
+xota inp_g inn_g outp outn cmfb vcmi cds vbn vbp vdd vss ota
 xcmfb outp outn vcm cmfb rsto stop vbn vbp vdd vss cmfb
 xcomphi outp outn vcalp vcaln zero stb dech dechb vdd vss strongarm
 xcomplo outp outn vcaln vcalp vss stb decl declb vdd vss strongarm

@@ -3,7 +3,7 @@
 // One tick is 10 ns; the bench supplies the tick. Twelve idle cycles let the
 // column's bias, CMFB and DTC filter settle from a cold start.
 module row_timing (
-    input  logic [3:0]  in_vec,
+    input  logic [4:0]  in_vec,
     output logic [23:0] out_vec
 );
     localparam int CycleTicks = 34;
@@ -13,14 +13,15 @@ module row_timing (
     localparam int StartTicks = 408;
     localparam int LockedTrials = 7;
     localparam int HeldTrials = 2;
+    localparam int EndsTrials = 1;
 
     typedef enum logic [1:0] {Start, Trial, Row, Done} slot_t;
 
     logic tick, locked;
-    logic [1:0] mode;
+    logic [2:0] mode;
     assign tick = in_vec[0];
     assign locked = in_vec[1];
-    assign mode = in_vec[3:2];
+    assign mode = in_vec[4:2];
 
     slot_t slot;
     int t, trials, after_lock, row;
@@ -32,10 +33,11 @@ module row_timing (
     assign after_next = locked ? after_lock + 1 : 0;
     logic cal_done;
     // The column run leaves calibration so that seven trials follow the lock, the ramp's own trial
-    // among them; the calibration run alone ends nine trials past lock, and the held-code run
-    // (mode 3) after its two trials.
-    assign cal_done = (mode == 2'd1) ? (after_next == 9 || trials == 47)
-                    : (mode == 2'd3) ? (trials == HeldTrials - 1)
+    // among them; the calibration run alone ends nine trials past lock, the held-code run
+    // (mode 3) after its two trials, and the end-row run (mode 4) at the trial that locks.
+    assign cal_done = (mode == 3'd1) ? (after_next == 9 || trials == 47)
+                    : (mode == 3'd3) ? (trials == HeldTrials - 1)
+                    : (mode == 3'd4) ? (after_next == EndsTrials || trials == 39)
                                      : (after_next == LockedTrials || trials == 39);
 
     always_ff @(posedge tick) begin
@@ -43,7 +45,7 @@ module row_timing (
         case (slot)
             // the front-end mode runs three rows without calibration, each cut after transfer 0
             Start: if (t == StartTicks - 1) begin
-                slot <= (mode == 2'd2) ? Row : Trial;
+                slot <= (mode == 3'd2) ? Row : Trial;
                 t <= 0;
             end
             Trial: if (trial_end) begin
@@ -53,12 +55,18 @@ module row_timing (
                 if (row != 0)
                     slot <= Row;
                 else if (cal_done)
-                    slot <= (mode == 2'd1 || mode == 2'd3) ? Done : Row;
+                    slot <= (mode == 3'd1 || mode == 3'd3) ? Done : Row;
             end
-            Row: if (mode == 2'd2 && t == FirstCycle + CycleTicks) begin
+            Row: if (mode == 3'd2 && t == FirstCycle + CycleTicks) begin
                 t <= 0;
                 row <= row + 1;
                 if (row == 2)
+                    slot <= Done;
+            // the end-row run converts the darkest row, then the brightest
+            end else if (mode == 3'd4 && row_end) begin
+                t <= 0;
+                row <= 15;
+                if (row == 15)
                     slot <= Done;
             end else if (row_end) begin
                 t <= 0;

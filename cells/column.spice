@@ -15,7 +15,7 @@ xswitches a_tp a_tn a_p1 a_n1 a_p2 a_n2 a_fp a_fn b_tp b_tn b_p1 b_n1 b_p2 b_n2 
 + bota botab botb botbb daca1 daca2 dacb sht shtb vdd vss mdac_switches
 
 * amplifier
-xota inp inn outp outn cmfb vcmi vcm cds vbn vbp vdd vss ota
+xota inp inn outp outn cmfb vcmi cds vbn vbp vdd vss ota
 xcmfb outp outn vcm cmfb rsto stop vbn vbp vdd vss cmfb
 
 * sub-ADC: thresholds of +0.1 V and -0.1 V from vcal, crossed for the lower one

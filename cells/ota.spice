@@ -1,6 +1,6 @@
 * Telescopic OTA with vcmi and cascode bias replicas
 
-.subckt ota inp inn outp outn cmfb vcmi vcm hold vbn vbp vdd vss
+.subckt ota inp inn outp outn cmfb vcmi hold vbn vbp vdd vss
 * input pair, degenerated between the sources
 xin_p dp inp sp vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 1.5 uA, moderate inversion, small gate load on the top plates
 xin_n dn inn sn vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 1.5 uA, moderate inversion, small gate load on the top plates
@@ -33,11 +33,22 @@ xdecap vcmi vss cap_cmim w=12u l=12u  $ about 220 fF against top-plate kicks
 
 * vcmi hold for the CDS window
 * The CDS top plates sample on vcmi at the reset and the signal edge, so vcmi must not move between
-* them while the column swings. Twelve more replica diodes take their current through a resistor
-* from vcm, which no bias line shares; outside the window they carry none.
-xhold_r vcm hres vss rhigh w=0.5u l=24u  $ about 79 kOhm: 2.4 uA from vcm at tt, 200 nA a diode
-xhold_s hres hold vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ switch at 0.4 V, a few kOhm against 79
-xhold_d vcmi hold hdrn vss sg13_lv_nmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u  $ switch, a few mV at 2.4 uA; open, the diodes pull hdrn to vss
+* them while the column swings. Twelve more replica diodes join vcmi for the window. Their current
+* comes from PMOS units on a line of their own, whose diode carries a copy of the bias current, so
+* it follows the replica's 200 nA at every corner (a resistor from vcm set the hold level -60 to
+* +83 mV off vcmi's, and transfer 0 then amplified at another input common mode than the residue
+* cycles). The units' switching kicks land on that line, which settles in tens of ns, not on vbp.
+* Eight units feed the twelve diodes, so the hold sits 31 to 39 mV under the replica's quiet
+* level. In the cycles vcmi runs below that level, because the output common mode settling after
+* each reset drags the tracking set's top plates, and the DTC's first ramp after the window ends
+* early; with eight units transfer 0 came within 0.23 % of half the residue gain at the three
+* corners, against 0.6 % with twelve (doc/notes/transfer0-gain.md).
+xhl_n hlm vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ bias unit, 200 nA into the line, always on
+xhl_c hline vcasn hlm vss sg13_lv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ cascode, holds hlm near vbn: without it DIBL gave 39 % more current
+xhl_d hline hline vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ line diode; small gates keep the line fast
+xhl_u hres hline vdd vdd sg13_lv_pmos w=0.5u l=1u m=8 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ eight copies of the diode, about 1.6 uA in the window
+xhold_s hres hold vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ switch at 0.4 V, in series with a current source
+xhold_d vcmi hold hdrn vss sg13_lv_nmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u  $ switch, a few mV at 1.6 uA; open, the diodes pull hdrn to vss
 xhold_in hdrn vcmi hrs vss sg13_lv_nmos w=0.5u l=2u m=12 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ twelve copies of xrep_in
 xhold_tail hrs vcmi vss vss sg13_lv_nmos w=0.15u l=4u m=12 as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ twelve copies of xrep_tail
 

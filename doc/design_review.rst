@@ -151,11 +151,11 @@ code error) and stopped at ff_1v32_70c after calibration had locked.
      - vcmi, on which the CDS top plates sample, drooped between the reset and the signal edge
        (17.5 mV dark, 50.3 mV full scale, 1 pF, tt_1v20_27c).
      - blocks the conversion rows
-     - Twelve more replica diodes join vcmi in the CDS window, fed through a kit resistor from vcm.
-       Two versions were reviewed by simulation first: four loads switched on vbp missed by 2 to 80
-       times; this one holds within 0.05 mV at every corner, but its window level moves by -60 mV at
-       ss_1v08_0c and +83 mV at ff_1v32_70c (``doc/notes/cds-reference-hold.md``). Still open at those
-       corners.
+     - Twelve more replica diodes join vcmi in the CDS window. Two versions were reviewed by
+       simulation first: four loads switched on vbp missed by 2 to 80 times; the next, fed through a
+       kit resistor from vcm, held within 0.05 mV but its level moved by -60 to +83 mV over the
+       corners; the diodes are now fed from a PMOS line of their own (finding 37,
+       ``doc/notes/cds-reference-hold.md``).
      - ``frontend`` (row ``frontend_transfer0``, 0.8 mV).
    * - 19
      - The column run stops with "Timestep too small".
@@ -290,3 +290,9 @@ code error) and stopped at ff_1v32_70c after calibration had locked.
      - Poly degeneration in the OTA; three DTC designs that follow it were turned down on review
        (``doc/notes/calibration-range.md``).
      - ``calrange`` at twelve crossings.
+   * - 37
+     - Resistor-fed vcmi hold sat -60 to +83 mV off; at ff transfer 0 gave 0.989 of half the residue
+       gain (1.4 LSB at the ends).
+     - costs margin at ff
+     - Hold fed from its own PMOS line (``doc/notes/transfer0-gain.md``).
+     - ``column_ends``, ff_1v32_70c.

@@ -16,12 +16,12 @@ TRIAL_LENGTH = 2.38e-6
 PIXEL_SUPPLY = 3.3
 
 
-def convert(data, threshold):
-    """Codes and CDS levels of every conversion row."""
+def convert(data, threshold, expected=ROWS):
+    """Codes and CDS levels of every conversion row; there must be `expected` rows."""
     time = data["time"]
     rows = [(t, t + ROW_LENGTH) for t in crossings(time, data["v(cds)"], threshold)]
-    if len(rows) != ROWS:
-        raise MeasureError(f"{len(rows)} conversion rows, expected {ROWS}")
+    if len(rows) != expected:
+        raise MeasureError(f"{len(rows)} conversion rows, expected {expected}")
     strobes = crossings(time, data["v(xcol.stb)"], threshold)
     reset_edges = crossings(time, data["v(xcol.topan)"], threshold, rising=False)
     signal_edges = crossings(time, data["v(xcol.topap)"], threshold, rising=False)

@@ -9,6 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 
 import calrange_post  # noqa: E402
+import column_ends_post  # noqa: E402
 import column_post  # noqa: E402
 from measure import (LSB, MeasureError, assemble_code, average_power, check_residues, code_error,  # noqa: E402
                      crossings, decision, lock_statistics, read_wrdata, trial_codes, value_at, windows, worst)
@@ -431,6 +432,39 @@ class ColumnDecode(unittest.TestCase):
         data = synthetic_column([0.025 + 0.05 * k for k in range(15)])
         with self.assertRaises(MeasureError):
             column_post.convert(data, 0.6)
+
+
+class EndRows(unittest.TestCase):
+    def test_dark_and_bright_rows_decode(self):
+        print("end rows: the darkest and the brightest row decode to their ideal codes")
+        cds_values = [0.0261, 0.7761]
+        data = synthetic_column(cds_values)
+        _, results = column_post.convert(data, 0.6, column_ends_post.ROWS)
+        self.assertEqual([code for code, *_ in results], [ideal_code(cds) for cds in cds_values])
+        self.assertEqual([code for code, *_ in results], [8, 248])
+
+    def test_row_count_must_match(self):
+        sixteen = synthetic_column([0.0261 + 0.05 * k for k in range(16)])
+        with self.assertRaises(MeasureError):
+            column_post.convert(sixteen, 0.6, column_ends_post.ROWS)
+        one = synthetic_column([0.0261])
+        with self.assertRaises(MeasureError):
+            column_post.convert(one, 0.6, column_ends_post.ROWS)
+
+    def test_missing_and_garbled_record_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            old = os.environ.get("SIGNOFF_DIR")
+            os.environ["SIGNOFF_DIR"] = folder
+            try:
+                self.assertEqual(column_ends_post.main(), 1)
+                with open(os.path.join(folder, "column_ends.dat"), "w") as handle:
+                    handle.write("time v(col)\n0 x\n")
+                self.assertEqual(column_ends_post.main(), 1)
+            finally:
+                if old is None:
+                    del os.environ["SIGNOFF_DIR"]
+                else:
+                    os.environ["SIGNOFF_DIR"] = old
 
 
 if __name__ == "__main__":

@@ -18,13 +18,13 @@ In the frontend bench at tt_1v20_27c the change of vcmi between the edges fell t
 the first after the idle start) and -0.11 mV (full-scale row). The window costs about 0.34 uW at tt,
 counted at vcm.
 
-## Open
+## Open, then mended
 Two versions were reviewed by simulation before this one. Four replica loads switched on vbp kicked vbp
-and missed the hold by 2 to 80 times. This version holds within 0.05 mV at every corner in the second
-review's bench, but the resistor current does not follow the twelve diodes across corners: vcmi sits
--60 mV (ss_1v08_0c) and +83 mV (ff_1v32_70c) from its level outside the window, which moves the
-transfer-0 gain by +2.0 % and -4.8 % (2.4 and 5.7 LSB at the dark end). At tt_1v20_27c it is +2 mV.
-The current must come from the bias instead, from PMOS units whose gates do not kick the shared vbp.
+and missed the hold by 2 to 80 times. This version held within 0.05 mV at every corner in the second
+review's bench, but the resistor current did not follow the twelve diodes across corners: vcmi sat
+-60 mV (ss_1v08_0c) and +83 mV (ff_1v32_70c) from its level outside the window, which moved the
+transfer-0 gain. The hold diodes now take their current from PMOS units on a line of their own whose
+diode carries a copy of the bias current (doc/notes/transfer0-gain.md).
 
 ## Floating nodes with the hold off
 With the switches at vcmi and at the foot of the twelve diodes, the nodes between them floated while
