@@ -21,25 +21,27 @@ references and a calibration comparator, so no replica can mismatch.
 
 ## Results
 
-The figures come from a run of `.ci/run` in a clean clone of commit eca46c8 (`signoff run
-signoff/allset.toml`, SIGNOFF OPEN, 41 minutes on 8 cores, 191 CPU-minutes), and the twelve-crossing
-table from the same run. Each is a schematic figure (transistors with estimated wire loads), because no
-layout is drawn yet. The commit after it changes only README and `signoff/pending` text. Every row not met, not measured or
-not built is listed in `signoff/pending`.
+The figures come from a run of `.ci/run` in a clean clone of commit 9a2f99f (`signoff run
+signoff/allset.toml`, SIGNOFF OPEN, exit 0, 56 minutes on 8 cores, 306 CPU-minutes by the shell's
+`time`, over the 220 of the budget), and the twelve-crossing table from the same run. Each is a
+schematic figure (transistors with estimated wire loads), because no layout is drawn yet. The commit
+after it changes only README, notes, `signoff/pending` text and one reason text in
+`signoff/allset.toml`. Every row not met, not measured or not built is listed in `signoff/pending`.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|---|
-| Largest code error of 16 conversions (column) | 1.0 LSB at tt, 1.5 LSB at every corner | 1.004 LSB | 0.97 LSB | 1.35 LSB |
-| Column power (column) | 11 uW at tt (stretch 7 uW) | 12.08 uW | 9.74 uW (not the row's corner) | 16.46 uW (not the row's corner) |
+| Largest code error of 16 conversions, reltol 3e-4 (column) | 1.0 LSB at tt, 1.5 LSB at every corner | 1.25 LSB | 1.38 LSB | 0.96 LSB |
+| Largest code error of the darkest and the brightest row, reltol 1e-4 (column_ends) | 1.5 LSB | not run | not run | 0.95 LSB (lock at 76) |
+| Column power (column) | 11 uW at tt (stretch 7 uW) | 12.33 uW | 10.29 uW (not the row's corner) | 16.36 uW (not the row's corner) |
 | Trials to lock (column) | 40 | 8 (code 56) | 10 (code 64) | 10 (code 76) |
 | Dither after lock (column) | 1 code | not measured: seven trials after lock, eight needed | same | same |
 | Calibration range, margins at codes 111 and 16 (calrange) | 0 mV, four crossings a corner | see below | see below | see below |
-| Transfer-0 error of a full-scale pixel, 1 pF (frontend) | 0.8 mV | 1.12 mV | 3.08 mV | 0.074 mV |
+| Transfer-0 error of a full-scale pixel, 1 pF (frontend) | 0.8 mV | 2.05 mV | 3.65 mV | 1.56 mV |
 | Cal comparator offset after auto-zero, 3 sigma of 20 samples (calcomp) | +/-2 mV | -0.78 to 0.67 mV | -0.73 to 0.63 mV | -1.33 to 1.08 mV |
 | MDAC loop phase margin (loop) | 55 deg | 90.7 deg | 91.9 deg | 90.7 deg |
-| CMFB loop phase margin (cmfb) | 45 deg | 88.7 deg | 83.6 deg | 89.3 deg |
+| CMFB loop phase margin (cmfb) | 45 deg | 88.7 deg | 83.7 deg | 89.3 deg |
 | Start-up to output common mode within 25 mV at the DTC edges (startup) | 2 us | 1.28 us | 1.28 us | 1.62 us |
-| Column settling at 1 pF, full-scale pixel (cds) | 0.8 mV | 0.063 mV | 0.022 mV | 0.072 mV |
+| Column settling at 1 pF, full-scale pixel (cds) | 0.8 mV | 0.047 mV | 0.083 mV | 0.091 mV |
 | Line excursion at the row start, sela left either way (phasegen) | 0.1 V | 4.4 mV | 3.6 mV | 4.9 mV |
 | Input reset to amplify gap (phasegen) | 1 ns | 1.80 ns | 2.57 ns | 1.54 ns |
 | Sink off after the signal top plate opens (phasegen) | 10 ns | 24.3 ns | 25.8 ns | 24.1 ns |
@@ -48,8 +50,8 @@ not built is listed in `signoff/pending`.
 | DNL, missing codes, SNDR, model agreement (model) | | not built | not built | not built |
 | Loop filter bench and flow | | not built | | |
 
-The column power is counted at the supplies that deliver it: at tt_1v20_27c 9.10 uW come from the
-1.2 V supply and the references and 2.98 uW from the 3.3 V pixel supply through the sink, over the
+The column power is counted at the supplies that deliver it: at tt_1v20_27c 9.36 uW come from the
+1.2 V supply and the references and 2.97 uW from the 3.3 V pixel supply through the sink, over the
 trial before the ramp, the 16 rows and the ramp's trial.
 
 The held-code bench gives the calibration margins below at the crossings of 1.08 and 1.32 V with 0 and
@@ -58,21 +60,22 @@ lies between the two codes.
 
 | Corner | 1.08 V 0 C | 1.32 V 0 C | 1.08 V 70 C | 1.32 V 70 C |
 |---|---|---|---|---|
-| tt | 35.5 / 50.8 | 67.8 / 17.2 | 9.6 / 69.2 | 43.4 / 38.3 |
-| ss (wcs passives) | 35.8 / 46.9 | none: code 111 ends after its cycle | 7.9 / 69.9 | none: code 111 ends after its cycle |
-| ff (bcs passives) | 34.9 / 48.4 | none: ngspice stopped at 9 ns | 3.9 / 73.0 | 26.8 / 51.8 |
+| tt | 34.9 / 51.3 | 67.8 / 17.3 | 9.6 / 69.4 | 43.6 / 38.4 |
+| ss (wcs passives) | 35.7 / 47.1 | none: code 111 ends after its cycle | 7.5 / 69.5 | none: code 111 ends after its cycle |
+| ff (bcs passives) | 34.8 / 48.8 | 62.4 / 19.9 | 4.1 / 73.1 | 26.9 / 51.9 |
 
 The column calibrates and converts at tt_1v20_27c, ss_1v08_0c and ff_1v32_70c. At the crossings of
 supply and temperature a gain of 2 lies between codes 16 and 111 in ten of twelve cases. At slow process
 and 1.32 V the DTC's upper codes run past the cycle, because the DTC's delay grows with the supply while
-the OTA's does not, and at ff 1.32 V 0 C the installed ngspice stops the deck
-(doc/notes/calibration-range.md). At tt fifteen of the sixteen codes are within 0.70 LSB and the
-darkest row (7.50 LSB) reads 8. The OTA's degeneration is a poly resistor, so its settling no longer
-slows at low supply and heat, and the ff run reaches the end of its ramp. The DTC still grows with the
-supply, so at tt the lock code falls from about 72 at 1.08 V to about 35 at 1.32 V (0 C). In the front-end bench
-vbn is 0.56, 0.06 and 0.50 mV from its quiet level at the start of transfer 0 and the transfer-0 gain at
-the DTC's reset code is 1.012, 1.009 and 0.990. The phase generator draws 1.45, 1.13 and 2.03 uW with
-its switch loads, against a budget of 1 uW.
+the OTA's does not (doc/notes/calibration-range.md). The vcmi hold takes its current from a PMOS line of
+its own, so transfer 0 amplifies near the input common mode of the residue cycles: at ff_1v32_70c the
+end-row bench at reltol 1e-4 reads 0.95 LSB (darkest row 7.55 LSB read as 8, brightest -0.19 LSB), where
+the cells with the resistor-fed hold gave 1.44 LSB (doc/notes/transfer0-gain.md). At reltol 3e-4 the
+sixteen rows scatter by up to 0.8 LSB of numerical error; at tt two rows read +1.20 and +1.25 LSB. The
+DTC still grows with the supply, so at tt the lock code falls from about 72 at 1.08 V to about 35 at
+1.32 V (0 C). In the front-end bench vbn is 0.70, 0.20 and 0.76 mV from its quiet level at the start
+of transfer 0 and the transfer-0 gain at the DTC's reset code is 1.014, 1.010 and 0.997. The phase
+generator draws 1.45, 1.13 and 2.03 uW with its switch loads, against a budget of 1 uW.
 
 ## Getting started
 
@@ -186,16 +189,17 @@ reaches the DTC through dac_bridges and the DTC's own input inverters.
 
 | Bench | Deck | Runs in CI | CPU in the CI run | Prints |
 |---|---|---|---|---|
-| column | `benches/column.sp`, `scripts/column_post.py` | 3 corners | 35 min (tt), 36 min (ss), 39 min (ff) | code_NN, max_error_lsb, power_uw, power_1v2_uw, sink_power_3v3_uw, lock_trials, lock_code |
-| calrange | `benches/calrange.sp`, `scripts/calrange_post.py` | 3 corners at the four crossings of 1.08 and 1.32 V with 0 and 70 C | 3.1 to 3.9 min (0.2 min where ngspice stops) | gain_margin_top_mv, gain_margin_bottom_mv |
-| frontend | `benches/frontend.sp` | 3 corners | about 2.8 min each (reltol 1e-4) | t0_error_mv, t0_gain, droop and vbn figures |
-| calcomp | `benches/calcomp.sp` | 20 samples at 3 corners | 6 to 10 s a sample | offset_mv (worst of the stored inputs 0 and +/-95 mV), decision_ns |
-| loop | `benches/loop.sp` | 3 corners | 4 to 11 s each | phase_margin_deg, a0_db, loop_gain_db |
+| column | `benches/column.sp`, `scripts/column_post.py` | 3 corners | 50 min (tt), 50 min (ss), 53 min (ff) | code_NN, max_error_lsb, power_uw, power_1v2_uw, sink_power_3v3_uw, lock_trials, lock_code |
+| column_ends | `benches/column_ends.sp`, `scripts/column_ends_post.py` | ff_1v32_70c | 31 min (reltol 1e-4, 1 ns steps) | max_error_lsb, lock_trials, lock_code |
+| calrange | `benches/calrange.sp`, `scripts/calrange_post.py` | 3 corners at the four crossings of 1.08 and 1.32 V with 0 and 70 C | 4.5 to 5.4 min | gain_margin_top_mv, gain_margin_bottom_mv |
+| frontend | `benches/frontend.sp` | 3 corners | 4.3 to 4.6 min each (reltol 1e-4) | t0_error_mv, t0_gain, droop and vbn figures |
+| calcomp | `benches/calcomp.sp` | 20 samples at 3 corners | 14 to 40 s a sample | offset_mv (worst of the stored inputs 0 and +/-95 mV), decision_ns |
+| loop | `benches/loop.sp` | 3 corners | 9 to 21 s each | phase_margin_deg, a0_db, loop_gain_db |
 | cmfb | `benches/cmfb.sp` | 3 corners | under 0.1 min each | phase_margin_deg |
-| startup | `benches/startup.sp` | 3 corners and the planted fault | about 1.4 min each | settle_us |
-| cds | `benches/cds.sp` | 3 corners | about 10 s each | settle_error_mv, settle_error_1pf_mv |
-| phasegen | `benches/phasegen.sp` | 3 corners | about 1.4 min each | rsti_to_amp_ns, sink_delay_ns, row_start_glitch_v, power_uw |
-| dtc | `benches/dtc.sp` | 3 corners, and the four crossings at each | 32 to 45 s each | t0_ns, tlsb_ns, range_ns, dnl_max |
+| startup | `benches/startup.sp` | 3 corners and the planted fault | 2.1 to 2.3 min each | settle_us |
+| cds | `benches/cds.sp` | 3 corners | 17 to 19 s each | settle_error_mv, settle_error_1pf_mv |
+| phasegen | `benches/phasegen.sp` | 3 corners | 2.3 to 2.6 min each | rsti_to_amp_ns, sink_delay_ns, row_start_glitch_v, power_uw |
+| dtc | `benches/dtc.sp` | 3 corners, and the four crossings at each | 47 to 62 s each | t0_ns, tlsb_ns, range_ns, dnl_max |
 | cal, ota_step, strongarm, lf_cosim | `benches/*.sp` | not in CI (no row); `make cal` and `signoff sim` | | lock_trials, tau_ns, trip_mv |
 
 The loop, cds, startup and ota_step benches instantiate the column's own cells (sampler, capacitor sets,
@@ -203,12 +207,14 @@ MDAC switches, OTA, CMFB and both StrongARMs) with its wire loads, and drive eve
 with 1 ns edges. The startup bench reads the output common mode just before each DTC edge, because the
 reset and the strobes move it by design in between (doc/notes/startup-bench-column-loads.md).
 
-CPU times are read from the run folders' time stamps in the CI run of eca46c8, on 8 cores shared by
-all benches. The column run simulates about 100 us at tt (15 calibration trials, 16 rows
-and the ramp's trial) at about 20 CPU-s a simulated microsecond with reltol=3e-4, within its 60-minute
-budget. reltol=1e-4 would cost
+CPU times are read from the run folders' time stamps in the CI run of 9a2f99f, on 8 cores shared by
+all benches; every bench took 35 to 45 % longer than in the CI run of eca46c8, the unchanged dtc bench
+among them. The column run simulates about 100 us at tt (15 calibration trials, 16 rows and the ramp's
+trial) at about 30 CPU-s a simulated microsecond with reltol=3e-4, within its 60-minute budget, but the
+whole CI takes 306 CPU-minutes against its 220 (`signoff/pending`, column_cpu). reltol=1e-4 would cost
 2.2 times as much, and 3e-4 moves the residues by 0.35 to 0.8 LSB against it
-(doc/notes/column-simulation-time.md). The front-end bench runs three rows of the
+(doc/notes/column-simulation-time.md); the end-row bench (mode 4 of the row timing) runs the
+calibration and the darkest and the brightest row at 1e-4 with 1 ns steps at ff_1v32_70c. The front-end bench runs three rows of the
 column in its own mode of the row timing (mode 2), cut after transfer 0. The calibration-range bench
 runs the column in mode 3, where the bench's logic holds the DTC code at 111 for one calibration trial
 and at 16 for the next, after the twelve idle cycles of the start.

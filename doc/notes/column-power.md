@@ -55,3 +55,9 @@ from vcm in the CDS window) and the pixel supply 3.17 uW.
 No single block can give the 1.4 uW that the row needs without costing a row that holds now. The
 candidates left are the phase generator's switch loads, the sink bias line and the DTC's fine ramp,
 whose code capacitors are charged to vdd and discharged to vss in every cycle.
+
+## Later
+The vcmi hold now takes its current from PMOS units on a line of its own (doc/notes/transfer0-gain.md):
+about 1.6 uA from vdd in the CDS window where the resistor drew 2.4 uA from vcm, and 200 nA from vdd
+at all times for the line. The CI run of 9a2f99f gave 12.33 uW at tt_1v20_27c (9.36 uW from the 1.2 V
+supply and the references, 2.97 uW from the pixel supply).

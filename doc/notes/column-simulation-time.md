@@ -29,3 +29,9 @@ column figures carry that much numerical uncertainty. reltol=1e-4 took 2.7 times
 the front-end bench and about 2.2 times in the column deck (68 against 31 CPU-s a simulated us), which
 would put the column run near two CPU-hours. The column run stays at 3e-4 for now; the front-end bench,
 which is short, runs at 1e-4.
+
+## End rows at reltol 1e-4
+`benches/column_ends.sp` runs the calibration and the darkest and the brightest row at reltol 1e-4
+with 1 ns steps at ff_1v32_70c, 31 CPU-minutes in the CI run of 9a2f99f. Halving the steps and
+tightening reltol to 3e-5 left the rows within 0.002 LSB at one lock code, but 3e-5 moved the lock code
+from 76 to 74 (doc/notes/transfer0-gain.md).

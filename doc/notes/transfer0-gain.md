@@ -66,6 +66,33 @@ Eight units are taken: the worst ratio is 0.9978 at ss_1v08_0c, about 0.3 LSB at
 units draw about 1.6 uA from vdd in the CDS window, where the resistor drew 2.4 uA from vcm, and
 the line 200 nA from vdd at all times.
 
+## Result
+CI run of 9a2f99f (eight units): the end-row bench gives 0.95 LSB at ff_1v32_70c (lock at code 76;
+the darkest row, 7.55 LSB, reads 8, the brightest -0.19 LSB), where the cells with the resistor-fed
+hold gave 1.44 LSB. The column runs at reltol 3e-4 give 1.25, 1.38 and 0.96 LSB at tt, ss and ff
+(1.004, 0.97 and 1.35 before). Their rows no longer fall across the range; they carry a mean error
+near +0.4 LSB and scatter by up to 0.8 LSB of numerical error at that tolerance. The front-end bench,
+which holds code 64 and divides the full-scale row by the dark row's gain, gives 2.05, 3.65 and
+1.56 mV (1.12, 3.08 and 0.074 mV before): with the hold under vcmi's quiet level x carries an offset
+(-0.7 mV at ff in the front-end copy), which that figure counts in full. vbn at the start of
+transfer 0 is 0.70, 0.20 and 0.76 mV from its quiet level (0.56, 0.06 and 0.50 mV before).
+
+## Tolerance of the end-row bench
+`benches/column_ends.sp` runs at reltol 1e-4 with steps of at most 1 ns. On the cells with ten hold
+units at ff_1v32_70c (scratch runs, four variants of the deck):
+
+| reltol, largest step | lock code | darkest row | brightest row |
+|---|---|---|---|
+| 1e-4, 1 ns (the bench) | 76 | +0.04 LSB | -0.32 LSB |
+| 1e-4, 0.5 ns | 76 | +0.04 LSB | -0.31 LSB |
+| 3e-5, 1 ns | 74 | +1.04 LSB | -0.67 LSB |
+| 1e-4, 2 ns | 74 | +1.04 LSB | -0.67 LSB |
+
+At one lock code the rows agree within 0.002 LSB whatever the tolerance, so the conversion has
+converged; the calibration's lock code moved between 74 and 76, where r(+) - r(-) lies within the
+simulator's error of zero, and the darkest row (7.46 LSB) changes code with
+it. A bench that calibrates carries that uncertainty of one lock code either way.
+
 ## Steps on the way
 1. The resistor from vdd instead of vcm (0.5 um x 100 um of rhigh): the hold still sat -42 to +67 mV
    off (DC at the twelve crossings), because the replica's level moves by 150 mV over process and the
