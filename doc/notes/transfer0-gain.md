@@ -77,7 +77,8 @@ which holds code 64 and divides the full-scale row by the dark row's gain, gives
 (-0.7 mV at ff in the front-end copy), which that figure counts in full. vbn at the start of
 transfer 0 is 0.70, 0.20 and 0.76 mV from its quiet level (0.56, 0.06 and 0.50 mV before).
 With nine units the front-end bench gave 1.81, 2.32 and 0.88 mV (scratch runs), with ten 0.97, 4.13
-and 0.67 mV, so no number of units both keeps that row at ff and the ss column within its 1.5 LSB.
+and 0.67 mV, so none of eight, nine and ten units both keeps that row at ff and the ss column within
+its 1.5 LSB (ten units: 1.56 LSB at ss).
 
 ## Tolerance of the end-row bench
 `benches/column_ends.sp` runs at reltol 1e-4 with steps of at most 1 ns. On the cells with ten hold
