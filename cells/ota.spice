@@ -47,7 +47,7 @@ xhl_n hlm vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ 
 xhl_c hline vcasn hlm vss sg13_lv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ cascode, holds hlm near vbn: without it DIBL gave 39 % more current
 xhl_d hline hline vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ line diode; small gates keep the line fast
 xhl_u hres hline vdd vdd sg13_lv_pmos w=0.5u l=1u m=8 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ eight copies of the diode, about 1.6 uA in the window
-xhold_s hres hold vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ switch at 0.4 V, in series with a current source
+xhold_s hres hold vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ switch at 0.4 V; its resistance does not set the hold current, which the units define
 xhold_d vcmi hold hdrn vss sg13_lv_nmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u  $ switch, a few mV at 1.6 uA; open, the diodes pull hdrn to vss
 xhold_in hdrn vcmi hrs vss sg13_lv_nmos w=0.5u l=2u m=12 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ twelve copies of xrep_in
 xhold_tail hrs vcmi vss vss sg13_lv_nmos w=0.15u l=4u m=12 as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ twelve copies of xrep_tail
