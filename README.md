@@ -23,7 +23,9 @@ references and a calibration comparator, so no replica can mismatch.
 
 The figures come from a run of `.ci/run` in a clean clone of commit 9a2f99f (`signoff run
 signoff/allset.toml`, SIGNOFF OPEN, exit 0, 56 minutes on 8 cores, 306 CPU-minutes by the shell's
-`time`, over the 220 of the budget), and the twelve-crossing table from the same run. Each is a
+`time`), and the twelve-crossing table from the same run. A second clean-clone run, of 4ad3f66 (a
+deck comment and a device comment changed), printed the same figures in 41 minutes and 234
+CPU-minutes, still over the 220 of the budget. Each is a
 schematic figure (transistors with estimated wire loads), because no layout is drawn yet. The commit
 after it changes only README, notes, `signoff/pending` text and one reason text in
 `signoff/allset.toml`. Every row not met, not measured or not built is listed in `signoff/pending`.
