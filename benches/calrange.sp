@@ -1,6 +1,6 @@
 allset calibration range: one trial at each end of the lock window
-.param mode2=0 mode1=1 mode0=1
-.param cdsbase=0.025 cdsstep=0.05 w3=8 w2=4 w1=2 w0=1 ccol=0.5p
+.param mode2=0 mode1=1 mode0=1 heldcode=0
+.param cdsbase=0.025 cdsstep=0.05 w3=8 w2=4 w1=2 w0=1 ccol=0.5p cdsbright=0
 .include $ROOT/benches/column_bench.inc
 
 .control

@@ -1,6 +1,6 @@
 allset column: calibration, then 16 conversions along a pixel ramp
-.param mode2=0 mode1=0 mode0=0
-.param cdsbase=0.025 cdsstep=0.05 w3=8 w2=4 w1=2 w0=1 ccol=0.5p
+.param mode2=0 mode1=0 mode0=0 heldcode=0
+.param cdsbase=0.025 cdsstep=0.05 w3=8 w2=4 w1=2 w0=1 ccol=0.5p cdsbright=0
 .include $ROOT/benches/column_bench.inc
 
 .control

@@ -1,6 +1,7 @@
 * allset column bench: pixel, row timing, references, bias and the column
-* Decks set mode2/mode1/mode0 (0 column, 1 calibration only, 2 front end, 3 held code, 4 end rows), the pixel's cdsbase, cdsstep
-* and row weights w3 to w0, and the column load ccol, then include this file.
+* Decks set mode2/mode1/mode0 (0 column, 1 calibration only, 2 front end, 3 held code, 4 stepped rows at the code
+* heldcode), the pixel's cdsbase, cdsstep, row weights w3 to w0 and cdsbright (added to row 15 alone), and the column
+* load ccol, then include this file.
 
 .include $ROOT/cells/column.spice
 
@@ -23,9 +24,11 @@ rvcaln vcaln_s vcaln 200
 ibias vdd ibias 200n
 
 * pixel: source follower from the 3.3 V pixel supply with row select, 0.5 pF column
-* FD steps down after the transfer gate by a CDS of cdsbase plus cdsstep a row, dark row first
+* FD steps down after the transfer gate by a CDS of cdsbase plus cdsstep a row, dark row first, and row 15 by
+* cdsbright more
 vvpix vpix 0 3.3
-bfd fd 0 v = {fdreset} - v(txa)/1.2*({cdsbase} + {cdsstep}*({w3}*v(row3) + {w2}*v(row2) + {w1}*v(row1) + {w0}*v(row0))/1.2)/{sfgain}
+bfd fd 0 v = {fdreset} - v(txa)/1.2*({cdsbase} + {cdsstep}*({w3}*v(row3) + {w2}*v(row2) + {w1}*v(row1) + {w0}*v(row0))/1.2
++ + {cdsbright}*v(row3)*v(row2)*v(row1)*v(row0)/1.2^4)/{sfgain}
 xsf vpix fd sfs 0 sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xrs sfs vpix col 0 sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 ccol col 0 {ccol}
@@ -38,9 +41,18 @@ atick tickctl tick tick_osc
 vmode2 mode2_a 0 {mode2}
 vmode1 mode1_a 0 {mode1}
 vmode0 mode0_a 0 {mode0}
-amodeb [mode2_a mode1_a mode0_a] [mode2 mode1 mode0] bridge_in
+* the code that mode 4 holds, one source a bit
+vheld6 held6_a 0 {floor(heldcode/64) - 2*floor(heldcode/128)}
+vheld5 held5_a 0 {floor(heldcode/32) - 2*floor(heldcode/64)}
+vheld4 held4_a 0 {floor(heldcode/16) - 2*floor(heldcode/32)}
+vheld3 held3_a 0 {floor(heldcode/8) - 2*floor(heldcode/16)}
+vheld2 held2_a 0 {floor(heldcode/4) - 2*floor(heldcode/8)}
+vheld1 held1_a 0 {floor(heldcode/2) - 2*floor(heldcode/4)}
+vheld0 held0_a 0 {heldcode - 2*floor(heldcode/2)}
+amodeb [held6_a held5_a held4_a held3_a held2_a held1_a held0_a mode2_a mode1_a mode0_a]
++ [held6 held5 held4 held3 held2 held1 held0 mode2 mode1 mode0] bridge_in
 acald [caldec] [caldec_d] bridge_in
-alogic [mode2 mode1 mode0 tick caldec_d] [clk_d sela_d cds_d shr_d shs_d first_d vcs_d caz_d cstb_d cconn_d cal_d
+alogic [held6 held5 held4 held3 held2 held1 held0 mode2 mode1 mode0 tick caldec_d] [clk_d sela_d cds_d shr_d shs_d first_d vcs_d caz_d cstb_d cconn_d cal_d
 + usedec_d fdl_d fdh_d zero_d tclk lfrst txd_d done_d conv_d row3_d row2_d row1_d row0_d
 + locked c6_d c5_d c4_d c3_d c2_d c1_d c0_d] column_logic
 .model column_logic d_cosim(simulation="$ROOT/build/cosim/column_logic.so")

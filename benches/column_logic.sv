@@ -1,12 +1,13 @@
 // Column bench logic: the row timing generator and the loop filter in one model
 // ngspice cannot load two Verilator models into one run, so the bench wraps both.
 module column_logic (
-    input  logic [4:0]  in_vec,
+    input  logic [11:0] in_vec,
     output logic [31:0] out_vec
 );
+    logic [6:0] held;
     logic [2:0] mode;
     logic tick, cal_decision;
-    assign {mode, tick, cal_decision} = in_vec;
+    assign {held, mode, tick, cal_decision} = in_vec;
 
     logic [23:0] timing;
     logic [7:0] filter, code_out;
@@ -37,7 +38,10 @@ module column_logic (
         clock_last = 1'b0;
     end
 
-    assign code_out = (mode != 3'd3) ? filter : {1'b0, clock_seen ? HeldLow : HeldHigh};
+    // Mode 4 holds the code that the deck sets (its parameter heldcode) from the start.
+    assign code_out = (mode == 3'd3) ? {1'b0, clock_seen ? HeldLow : HeldHigh}
+                    : (mode == 3'd4) ? {1'b0, held}
+                                     : filter;
 
     assign out_vec = {timing, code_out};
 endmodule

@@ -7,8 +7,8 @@ allset front end: CDS window and transfer 0, dark then full-scale pixel on a 1 p
 * the full-scale row's error is x/g - (0.4 V - CDS), with CDS taken from the column line at the
 * two sampling edges. A droop of the top-plate reference between the edges grows with the pixel's
 * swing, so it shows here; an error common to both rows is an offset that the column run holds.
-.param mode2=0 mode1=1 mode0=0
-.param cdsbase=0.025 cdsstep=0.75 w3=0 w2=0 w1=1 w0=0 ccol=1p
+.param mode2=0 mode1=1 mode0=0 heldcode=0
+.param cdsbase=0.025 cdsstep=0.75 w3=0 w2=0 w1=1 w0=0 ccol=1p cdsbright=0
 .include $ROOT/benches/column_bench.inc
 .csparam vddc={vdd}
 

@@ -13,7 +13,7 @@ module row_timing (
     localparam int StartTicks = 408;
     localparam int LockedTrials = 7;
     localparam int HeldTrials = 2;
-    localparam int EndsTrials = 1;
+    localparam int StepRows = 11;
 
     typedef enum logic [1:0] {Start, Trial, Row, Done} slot_t;
 
@@ -33,19 +33,21 @@ module row_timing (
     assign after_next = locked ? after_lock + 1 : 0;
     logic cal_done;
     // The column run leaves calibration so that seven trials follow the lock, the ramp's own trial
-    // among them; the calibration run alone ends nine trials past lock, the held-code run
-    // (mode 3) after its two trials, and the end-row run (mode 4) at the trial that locks.
+    // among them; the calibration run alone ends nine trials past lock and the held-code run
+    // (mode 3) after its two trials. The stepped-row run (mode 4) has no trials.
     assign cal_done = (mode == 3'd1) ? (after_next == 9 || trials == 47)
                     : (mode == 3'd3) ? (trials == HeldTrials - 1)
-                    : (mode == 3'd4) ? (after_next == EndsTrials || trials == 39)
                                      : (after_next == LockedTrials || trials == 39);
 
     always_ff @(posedge tick) begin
         t <= t + 1;
         case (slot)
-            // the front-end mode runs three rows without calibration, each cut after transfer 0
+            // the front-end mode runs three rows without calibration, each cut after transfer 0;
+            // the stepped-row mode runs its rows at the code that the bench holds, row 15 first
             Start: if (t == StartTicks - 1) begin
-                slot <= (mode == 3'd2) ? Row : Trial;
+                slot <= (mode == 3'd2 || mode == 3'd4) ? Row : Trial;
+                if (mode == 3'd4)
+                    row <= 15;
                 t <= 0;
             end
             Trial: if (trial_end) begin
@@ -62,11 +64,11 @@ module row_timing (
                 row <= row + 1;
                 if (row == 2)
                     slot <= Done;
-            // the end-row run converts the darkest row, then the brightest
+            // the stepped-row run converts row 15, then rows 0 to StepRows - 1, each after a row
             end else if (mode == 3'd4 && row_end) begin
                 t <= 0;
-                row <= 15;
-                if (row == 15)
+                row <= (row == 15) ? 0 : row + 1;
+                if (row == StepRows - 1)
                     slot <= Done;
             end else if (row_end) begin
                 t <= 0;

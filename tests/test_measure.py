@@ -9,8 +9,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 
 import calrange_post  # noqa: E402
-import column_ends_post  # noqa: E402
 import column_post  # noqa: E402
+import column_steps_post  # noqa: E402
 from measure import (LSB, MeasureError, assemble_code, average_power, check_residues, code_error,  # noqa: E402
                      crossings, decision, lock_statistics, read_wrdata, trial_codes, value_at, windows, worst)
 
@@ -434,32 +434,76 @@ class ColumnDecode(unittest.TestCase):
             column_post.convert(data, 0.6)
 
 
-class EndRows(unittest.TestCase):
-    def test_dark_and_bright_rows_decode(self):
-        print("end rows: the darkest and the brightest row decode to their ideal codes")
-        cds_values = [0.0261, 0.7761]
-        data = synthetic_column(cds_values)
-        _, results = column_post.convert(data, 0.6, column_ends_post.ROWS)
-        self.assertEqual([code for code, *_ in results], [ideal_code(cds) for cds in cds_values])
-        self.assertEqual([code for code, *_ in results], [8, 248])
+def with_code_and_vcmi(data, code, vcmi_step=0.0, vdd=1.2, change_at=None):
+    """Add the DTC code pins (code from the start, code + 1 from change_at) and a vcmi that steps
+    by vcmi_step between each row's reset and signal sampling edge."""
+    time = data["time"]
+    for k in range(7):
+        data[f"v(c{k})"] = [vdd * (((code + (change_at is not None and t >= change_at)) >> k) & 1)
+                            for t in time]
+    resets = crossings(time, data["v(xcol.topan)"], 0.6, rising=False)
+    vcmi = [0.4 + (vcmi_step if any(edge + 0.1e-6 <= t < edge + 1e-6 for edge in resets) else 0.0)
+            for t in time]
+    data["v(xcol.vcmi)"] = vcmi
+    return data
+
+
+STEP_CDS = [0.7761] + [0.0221 + 0.0004 * k for k in range(11)]
+
+
+class StepRows(unittest.TestCase):
+    def test_bright_and_stepped_dark_rows_decode(self):
+        print("stepped rows: the brightest row and eleven dark rows decode to their ideal codes")
+        data = synthetic_column(STEP_CDS)
+        rows, results = column_post.convert(data, 0.6, column_steps_post.ROWS)
+        codes = [code for code, *_ in results]
+        self.assertEqual(codes, [ideal_code(cds) for cds in STEP_CDS])
+        # 22.1 to 26.1 mV cross the transition at 25 mV (8 LSB) once
+        self.assertEqual(codes[0], 248)
+        self.assertEqual(codes[1:], [7] * 8 + [8] * 3)
 
     def test_row_count_must_match(self):
         sixteen = synthetic_column([0.0261 + 0.05 * k for k in range(16)])
         with self.assertRaises(MeasureError):
-            column_post.convert(sixteen, 0.6, column_ends_post.ROWS)
-        one = synthetic_column([0.0261])
+            column_post.convert(sixteen, 0.6, column_steps_post.ROWS)
+        two = synthetic_column([0.0261, 0.7761])
         with self.assertRaises(MeasureError):
-            column_post.convert(one, 0.6, column_ends_post.ROWS)
+            column_post.convert(two, 0.6, column_steps_post.ROWS)
+
+    def test_held_code_read_in_bit_order(self):
+        print("stepped rows: code 74 on the pins reads 74, not its bit reversal 41")
+        data = with_code_and_vcmi(synthetic_column(STEP_CDS), 74)
+        rows, _ = column_post.convert(data, 0.6, column_steps_post.ROWS)
+        self.assertEqual(column_steps_post.held_code(data, 0.6, rows), 74)
+        data = with_code_and_vcmi(synthetic_column(STEP_CDS), 58)
+        self.assertEqual(column_steps_post.held_code(data, 0.6, rows), 58)
+
+    def test_code_change_between_rows_fails(self):
+        data = synthetic_column(STEP_CDS)
+        rows, _ = column_post.convert(data, 0.6, column_steps_post.ROWS)
+        with_code_and_vcmi(data, 74, change_at=rows[5][0])
+        with self.assertRaises(MeasureError):
+            column_steps_post.held_code(data, 0.6, rows)
+
+    def test_vcmi_step_sign(self):
+        print("stepped rows: vcmi 0.5 mV higher at the signal edge reads +0.5 mV, -0.3 mV reads -0.3 mV")
+        for step in (0.5e-3, -0.3e-3):
+            data = with_code_and_vcmi(synthetic_column(STEP_CDS), 74, vcmi_step=step)
+            rows, _ = column_post.convert(data, 0.6, column_steps_post.ROWS)
+            steps = column_steps_post.vcmi_steps(data, 0.6, rows)
+            self.assertEqual(len(steps), 12)
+            for value in steps:
+                self.assertAlmostEqual(value, step, places=9)
 
     def test_missing_and_garbled_record_fail(self):
         with tempfile.TemporaryDirectory() as folder:
             old = os.environ.get("SIGNOFF_DIR")
             os.environ["SIGNOFF_DIR"] = folder
             try:
-                self.assertEqual(column_ends_post.main(), 1)
-                with open(os.path.join(folder, "column_ends.dat"), "w") as handle:
+                self.assertEqual(column_steps_post.main(), 1)
+                with open(os.path.join(folder, "column_steps.dat"), "w") as handle:
                     handle.write("time v(col)\n0 x\n")
-                self.assertEqual(column_ends_post.main(), 1)
+                self.assertEqual(column_steps_post.main(), 1)
             finally:
                 if old is None:
                     del os.environ["SIGNOFF_DIR"]

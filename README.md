@@ -33,7 +33,7 @@ after it changes only README, notes, `signoff/pending` text and one reason text 
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|---|
 | Largest code error of 16 conversions, reltol 3e-4 (column) | 1.0 LSB at tt, 1.5 LSB at every corner | 1.25 LSB | 1.38 LSB | 0.96 LSB |
-| Largest code error of the darkest and the brightest row, reltol 1e-4 (column_ends) | 1.5 LSB | not run | not run | 0.95 LSB (lock at 76) |
+| Largest code error of the brightest row and eleven dark rows stepped by 0.4 mV, rows after rows, held lock code, reltol 1e-4 (column_steps) | 1.0 LSB at tt, 1.5 LSB at ff | 1.20 LSB (code 58, scratch run) | not run in CI | 1.73 LSB (code 74, scratch run) |
 | Column power (column) | 11 uW at tt (stretch 7 uW) | 12.33 uW | 10.29 uW (not the row's corner) | 16.36 uW (not the row's corner) |
 | Trials to lock (column) | 40 | 8 (code 56) | 10 (code 64) | 10 (code 76) |
 | Dither after lock (column) | 1 code | not measured: seven trials after lock, eight needed | same | same |
@@ -101,9 +101,10 @@ held at vcmi and set A's Cs half 1 samples the column, the reset level on the ne
 level on the positive side, by bottom-plate sampling. Set A's half 2 samples vrefp and vrefn. Twelve more
 replica diodes hold vcmi for the window (OTA port `hold`, driven by cds), so the top-plate reference does
 not move between the two sampling edges while the column swings; eight PMOS units on a line of their own,
-whose diode carries a copy of the bias current, feed them, so the hold level tracks vcmi's at every
-corner, 31 to 39 mV under its quiet level, where transfer 0 gives half the residue gain
-(`doc/notes/transfer0-gain.md`). Cycle 0
+whose diode carries a copy of the bias current, feed them, so the hold level tracks the replica's at every
+corner, 31 to 39 mV under its quiet level. For the window the line's bias unit and the replica load take
+their gates from vbn and vbp as sampled when the window opens, so the hold current does not follow the
+bias lines' drift (`doc/notes/vcmi-hold-drift.md`). Cycle 0
 (transfer 0) amplifies with the two CDS-half bottom plates
 shorted together and half 2 crossed, which puts x = 0.4 V - CDS on the OTA output. Seven residue cycles of
 gain 2 follow, each with the DAC set from the previous decision. In the last cycle the row control `zero`
@@ -192,7 +193,7 @@ reaches the DTC through dac_bridges and the DTC's own input inverters.
 | Bench | Deck | Runs in CI | CPU in the CI run | Prints |
 |---|---|---|---|---|
 | column | `benches/column.sp`, `scripts/column_post.py` | 3 corners | 50 min (tt), 50 min (ss), 53 min (ff) | code_NN, max_error_lsb, power_uw, power_1v2_uw, sink_power_3v3_uw, lock_trials, lock_code |
-| column_ends | `benches/column_ends.sp`, `scripts/column_ends_post.py` | ff_1v32_70c | 31 min (reltol 1e-4, 1 ns steps) | max_error_lsb, lock_trials, lock_code |
+| column_steps | `benches/column_steps.sp`, `scripts/column_steps_post.py` | tt_1v20_27c, ff_1v32_70c | about 28 min a corner in a scratch run (reltol 1e-4, 1 ns steps) | max_error_lsb, held_code, vcmi_step_mv |
 | calrange | `benches/calrange.sp`, `scripts/calrange_post.py` | 3 corners at the four crossings of 1.08 and 1.32 V with 0 and 70 C | 4.5 to 5.4 min | gain_margin_top_mv, gain_margin_bottom_mv |
 | frontend | `benches/frontend.sp` | 3 corners | 4.3 to 4.6 min each (reltol 1e-4) | t0_error_mv, t0_gain, droop and vbn figures |
 | calcomp | `benches/calcomp.sp` | 20 samples at 3 corners | 14 to 40 s a sample | offset_mv (worst of the stored inputs 0 and +/-95 mV), decision_ns |
@@ -215,8 +216,9 @@ among them. The column run simulates about 100 us at tt (15 calibration trials, 
 trial) at about 30 CPU-s a simulated microsecond with reltol=3e-4, within its 60-minute budget, but the
 whole CI takes 306 CPU-minutes against its 220 (`signoff/pending`, column_cpu). reltol=1e-4 would cost
 2.2 times as much, and 3e-4 moves the residues by 0.35 to 0.8 LSB against it
-(doc/notes/column-simulation-time.md); the end-row bench (mode 4 of the row timing) runs the
-calibration and the darkest and the brightest row at 1e-4 with 1 ns steps at ff_1v32_70c. The front-end bench runs three rows of the
+(doc/notes/column-simulation-time.md); the stepped-row bench (mode 4 of the row timing, the DTC code
+held by the deck's parameter heldcode) converts the brightest row and eleven dark rows stepped by an
+eighth of an LSB at 1e-4 with 1 ns steps at tt_1v20_27c and ff_1v32_70c. The front-end bench runs three rows of the
 column in its own mode of the row timing (mode 2), cut after transfer 0. The calibration-range bench
 runs the column in mode 3, where the bench's logic holds the DTC code at 111 for one calibration trial
 and at 16 for the next, after the twelve idle cycles of the start.

@@ -30,8 +30,12 @@ the front-end bench and about 2.2 times in the column deck (68 against 31 CPU-s 
 would put the column run near two CPU-hours. The column run stays at 3e-4 for now; the front-end bench,
 which is short, runs at 1e-4.
 
-## End rows at reltol 1e-4
-`benches/column_ends.sp` runs the calibration and the darkest and the brightest row at reltol 1e-4
-with 1 ns steps at ff_1v32_70c, 31 CPU-minutes in the CI run of 9a2f99f. Halving the steps and
-tightening reltol to 3e-5 left the rows within 0.002 LSB at one lock code, but 3e-5 moved the lock code
-from 76 to 74 (doc/notes/transfer0-gain.md).
+## Stepped rows at reltol 1e-4
+`benches/column_steps.sp` holds the DTC at the lock code of each corner (mode 4 of the row timing) and
+converts twelve rows at reltol 1e-4 with steps of at most 1 ns: the brightest row, then eleven dark
+rows that follow rows, their CDS stepped by 0.4 mV (an eighth of an LSB). A scratch run of it took
+27.6 CPU-minutes at tt_1v20_27c. It runs at tt_1v20_27c and ff_1v32_70c in CI. It replaced an
+end-row bench that calibrated first and then converted the darkest and the brightest row: that
+bench's darkest row came right after the calibration trials and read lower than rows that follow
+rows, and its lock code moved from 76 to 74 when reltol went from 1e-4 to 3e-5, which moved the
+darkest row by 1 LSB (doc/notes/transfer0-gain.md).
