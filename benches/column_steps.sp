@@ -7,9 +7,10 @@ allset column stepped rows: conversions at a held code, the darkest rows stepped
 * 3e-4 moves single rows by up to 0.8 LSB (doc/notes/column-simulation-time.md).
 .param mode2=1 mode1=0 mode0=0
 * Held code at each corner's supply (tt 1.2 V, ff 1.32 V; ss 1.08 V is not run in CI): where calibration
-* from code 64 with rtl/loop_filter.sv settles in the cal bench at reltol 1e-4 and 1 ns steps (scratch
-* runs with the sampled hold bias, which is idle in the trials): 58 then 57 at tt_1v20_27c, 76 to 74 at
-* ff_1v32_70c, ending at 74; at ss 64 is the column run's lock code (doc/notes/vcmi-hold-drift.md).
+* from code 64 with rtl/loop_filter.sv settles in the cal bench at reltol 1e-4 and 1 ns steps: 58 then 57
+* at tt_1v20_27c, 76 to 74 at ff_1v32_70c, ending at 74 (scratch runs on cells that differ from these only
+* in the CDS window's hold, which is off in the trials); at ss 64 is the column run's lock code
+* (doc/notes/vcmi-hold-drift.md).
 .param heldcode={vdd > 1.26 ? 74 : (vdd < 1.14 ? 64 : 58)}
 .param cdsbase=0.022 cdsstep=0.0004 w3=8 w2=4 w1=2 w0=1 cdsbright=0.747 ccol=1p
 .include $ROOT/benches/column_bench.inc

@@ -26,35 +26,30 @@ xload_nc un cmfb vdd vdd sg13_lv_pmos w=1u l=1u m=3 as=0.3p ad=0.3p ps=2.6u pd=2
 xload_nb un vbp vdd vdd sg13_lv_pmos w=2u l=2u m=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 4 units at vbp: 7 a side against 8 tails at their own drain voltages; large for matching
 
 * vcmi replica, self-cascode over a narrow long device
-xrep_load vcmi vbph vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, 200 nA; its gate is vbp held in the CDS window (below)
+xrep_load vcmi vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ unit, 200 nA
 xrep_in vcmi vcmi rs vss sg13_lv_nmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ input density within 20 %
 xrep_tail rs vcmi vss vss sg13_lv_nmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ narrow and long, puts the tails near 0.11 V; small gate area keeps rs within the rails at a cold start
 xdecap vcmi vss cap_cmim w=12u l=12u  $ about 220 fF against top-plate kicks
 
 * vcmi hold for the CDS window
 * The CDS top plates sample on vcmi at the reset and the signal edge, so vcmi must not move between
-* them while the column swings. Twelve more replica diodes join vcmi for the window (OTA port hold).
-* Their current comes from eight PMOS units on a line of their own, whose diode carries a copy of the
-* bias current, so it follows the replica's 200 nA at every corner. The units' switching kicks land on
-* that line, which settles in tens of ns, not on vbp. Eight units on twelve diodes put the hold 31 to
-* 39 mV under the replica's quiet level: at the replica's level (eight diodes) transfer 0 settled less
-* at ss_1v08_0c and the column run there read 2.0 LSB (doc/notes/vcmi-hold-drift.md). The line's bias
-* unit and the replica load take their gates from vbn and vbp as sampled when the window opens: vbn
-* and vbp drift by tenths of a mV across the window, and a hold current that followed them moved vcmi
-* by 0.3 to 0.7 mV between the two edges, an offset of x of about twice that.
-xhb_p holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ inverter for the vbn sample switch; minimum size, one gate load
-xhb_n holdb hold vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ inverter for the vbn sample switch; minimum size, one gate load
-xhs_s vbnh holdb vbn vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ samples vbn outside the window; minimum size keeps its charge small against xhs_c
-xhs_c vbnh vss cap_cmim w=8u l=8u  $ about 100 fF: holds the line's bias gate for 0.9 us; MIM, no gate leakage
-xrp_s vbph hold vbp vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ samples vbp outside the window; PMOS, since vbp sits within 0.4 V of vdd
-xrp_c vbph vdd cap_cmim w=8u l=8u  $ about 100 fF: holds the replica load's gate for 0.9 us, to vdd like vbp
-xhl_n hlm vbnh vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ bias unit, 200 nA into the line, always on
+* them while the column swings. Twelve more replica diodes join vcmi for the window. Their current
+* comes from PMOS units on a line of their own, whose diode carries a copy of the bias current, so
+* it follows the replica's 200 nA at every corner (a resistor from vcm set the hold level -60 to
+* +83 mV off vcmi's, and transfer 0 then amplified at another input common mode than the residue
+* cycles). The units' switching kicks land on that line, which settles in tens of ns, not on vbp.
+* Eight units feed the twelve diodes, so the hold sits 31 to 39 mV under the replica's quiet
+* level. In the cycles vcmi runs below that level, because the output common mode settling after
+* each reset drags the tracking set's top plates, and the DTC's first ramp after the window ends
+* early; with eight units transfer 0 came within 0.23 % of half the residue gain at the three
+* corners, against 0.6 % with twelve (doc/notes/transfer0-gain.md).
+xhl_n hlm vbn vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ bias unit, 200 nA into the line, always on
 xhl_c hline vcasn hlm vss sg13_lv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ cascode, holds hlm near vbn: without it DIBL gave 39 % more current
 xhl_d hline hline vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ line diode; small gates keep the line fast
 xhl_u hres hline vdd vdd sg13_lv_pmos w=0.5u l=1u m=8 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ eight copies of the diode, about 1.6 uA in the window
 xhold_s hres hold vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ switch at 0.4 V; its resistance does not set the hold current, which the units define
 xhold_d vcmi hold hdrn vss sg13_lv_nmos w=6u l=0.13u as=1.8p ad=1.8p ps=12.6u pd=12.6u  $ switch, a few mV at 1.6 uA; open, the diodes pull hdrn to vss
-xhold_in hdrn vcmi hrs vss sg13_lv_nmos w=0.5u l=2u m=12 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ twelve copies of xrep_in on eight units: the hold sits below the replica's level
+xhold_in hdrn vcmi hrs vss sg13_lv_nmos w=0.5u l=2u m=12 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ twelve copies of xrep_in
 xhold_tail hrs vcmi vss vss sg13_lv_nmos w=0.15u l=4u m=12 as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ twelve copies of xrep_tail
 
 * vcasn, self-cascode replica of the NMOS cascode

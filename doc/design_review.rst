@@ -154,7 +154,7 @@ code error) and stopped at ff_1v32_70c after calibration had locked.
      - Twelve more replica diodes join vcmi in the CDS window. Two versions were reviewed by
        simulation first: four loads switched on vbp missed by 2 to 80 times; the next, fed through a
        kit resistor from vcm, held within 0.05 mV but its level moved by -60 to +83 mV over the
-       corners; the diodes are now fed from a PMOS line of their own (findings 37 and 38,
+       corners; the diodes are now fed from a PMOS line of their own (finding 37,
        ``doc/notes/cds-reference-hold.md``).
      - ``frontend`` (row ``frontend_transfer0``, 0.8 mV).
    * - 19
@@ -300,5 +300,6 @@ code error) and stopped at ff_1v32_70c after calibration had locked.
      - vcmi rose up to 0.7 mV between the CDS edges, following vbn and vbp; rows after rows read
        1.50 (tt) and 2.09 LSB (ff).
      - blocks conversion rows
-     - vbn and vbp sampled for the window (``doc/notes/vcmi-hold-drift.md``).
+     - Open: sampling vbn and vbp for the window cut it to 0.24 mV, but two CI runs stopped on
+       timestep too small (``doc/notes/vcmi-hold-drift.md``).
      - ``column_steps``.

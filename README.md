@@ -33,7 +33,7 @@ after it changes only README, notes, `signoff/pending` text and one reason text 
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|---|
 | Largest code error of 16 conversions, reltol 3e-4 (column) | 1.0 LSB at tt, 1.5 LSB at every corner | 1.25 LSB | 1.38 LSB | 0.96 LSB |
-| Largest code error of the brightest row and eleven dark rows stepped by 0.4 mV, rows after rows, held lock code, reltol 1e-4 (column_steps) | 1.0 LSB at tt, 1.5 LSB at ff | 1.20 LSB (code 58, scratch run) | not run in CI | 1.73 LSB (code 74, scratch run) |
+| Largest code error of the brightest row and eleven dark rows stepped by 0.4 mV, rows after rows, held lock code, reltol 1e-4 (column_steps) | 1.0 LSB at tt, 1.5 LSB at ff | 1.50 LSB (code 58, scratch run) | not run in CI | 2.09 LSB (code 74, scratch run) |
 | Column power (column) | 11 uW at tt (stretch 7 uW) | 12.33 uW | 10.29 uW (not the row's corner) | 16.36 uW (not the row's corner) |
 | Trials to lock (column) | 40 | 8 (code 56) | 10 (code 64) | 10 (code 76) |
 | Dither after lock (column) | 1 code | not measured: seven trials after lock, eight needed | same | same |
@@ -101,10 +101,9 @@ held at vcmi and set A's Cs half 1 samples the column, the reset level on the ne
 level on the positive side, by bottom-plate sampling. Set A's half 2 samples vrefp and vrefn. Twelve more
 replica diodes hold vcmi for the window (OTA port `hold`, driven by cds), so the top-plate reference does
 not move between the two sampling edges while the column swings; eight PMOS units on a line of their own,
-whose diode carries a copy of the bias current, feed them, so the hold level tracks the replica's at every
-corner, 31 to 39 mV under its quiet level. For the window the line's bias unit and the replica load take
-their gates from vbn and vbp as sampled when the window opens, so the hold current does not follow the
-bias lines' drift (`doc/notes/vcmi-hold-drift.md`). Cycle 0
+whose diode carries a copy of the bias current, feed them, so the hold level tracks vcmi's at every
+corner, 31 to 39 mV under its quiet level, where transfer 0 gives half the residue gain
+(`doc/notes/transfer0-gain.md`). Cycle 0
 (transfer 0) amplifies with the two CDS-half bottom plates
 shorted together and half 2 crossed, which puts x = 0.4 V - CDS on the OTA output. Seven residue cycles of
 gain 2 follow, each with the DAC set from the previous decision. In the last cycle the row control `zero`

@@ -24,9 +24,7 @@ and missed the hold by 2 to 80 times. This version held within 0.05 mV at every 
 review's bench, but the resistor current did not follow the twelve diodes across corners: vcmi sat
 -60 mV (ss_1v08_0c) and +83 mV (ff_1v32_70c) from its level outside the window, which moved the
 transfer-0 gain. The hold diodes now take their current from PMOS units on a line of their own whose
-diode carries a copy of the bias current (doc/notes/transfer0-gain.md). That current followed the
-drift of vbn and vbp across the window, so the line's bias unit and the replica load now take vbn and
-vbp as sampled when the window opens (doc/notes/vcmi-hold-drift.md).
+diode carries a copy of the bias current (doc/notes/transfer0-gain.md).
 
 ## Floating nodes with the hold off
 With the switches at vcmi and at the foot of the twelve diodes, the nodes between them floated while

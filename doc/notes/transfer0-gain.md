@@ -126,5 +126,5 @@ cycles, worth about 0.2 to 0.3 % of transfer-0 gain; the hold level takes up par
 ## Later
 The end-row bench is gone: `benches/column_steps.sp` holds the lock code and converts rows that follow
 rows, and on the cells above it read 1.50 LSB at tt_1v20_27c and 2.09 LSB at ff_1v32_70c (scratch
-runs), because the hold current followed vbn and vbp across the window and gave x an offset. The hold
-now takes sampled bias (doc/notes/vcmi-hold-drift.md).
+runs), because the hold current followed vbn and vbp across the window and gave x an offset
+(doc/notes/vcmi-hold-drift.md).
