@@ -300,6 +300,6 @@ code error) and stopped at ff_1v32_70c after calibration had locked.
      - vcmi rose up to 0.7 mV between the CDS edges, following vbn and vbp; rows after rows read
        1.50 (tt) and 2.09 LSB (ff).
      - blocks conversion rows
-     - Open: sampling vbn and vbp for the window cut it to 0.24 mV, but two CI runs stopped on
-       timestep too small (``doc/notes/vcmi-hold-drift.md``).
+     - Open: sampling vbn and vbp for the window cut it to 0.24 mV, but two benches of a CI run
+       stopped on timestep too small (``doc/notes/vcmi-hold-drift.md``).
      - ``column_steps``.

@@ -23,17 +23,18 @@ references and a calibration comparator, so no replica can mismatch.
 
 The figures come from a run of `.ci/run` in a clean clone of commit 9a2f99f (`signoff run
 signoff/allset.toml`, SIGNOFF OPEN, exit 0, 56 minutes on 8 cores, 306 CPU-minutes by the shell's
-`time`), and the twelve-crossing table from the same run. A second clean-clone run, of 4ad3f66 (a
-deck comment and a device comment changed), printed the same figures in 41 minutes and 234
-CPU-minutes, still over the 220 of the budget. Each is a
-schematic figure (transistors with estimated wire loads), because no layout is drawn yet. The commit
-after it changes only README, notes, `signoff/pending` text and one reason text in
-`signoff/allset.toml`. Every row not met, not measured or not built is listed in `signoff/pending`.
+`time`), and the twelve-crossing table from the same run; a second clean-clone run, of 4ad3f66,
+printed the same figures in 41 minutes and 234 CPU-minutes. The stepped-row row and the front-end
+row come from a clean-clone run of f5c80d8 (the same cells; the decks gained the held-code inputs and
+the stepped-row bench), whose stepped-row and front-end benches had finished when this was written
+(the front-end figures equal those of 9a2f99f); its verdict and the other figures of that run are not
+in this text. Each is a schematic figure (transistors with estimated wire loads), because no layout is
+drawn yet. Every row not met, not measured or not built is listed in `signoff/pending`.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
 |---|---|---|---|---|
 | Largest code error of 16 conversions, reltol 3e-4 (column) | 1.0 LSB at tt, 1.5 LSB at every corner | 1.25 LSB | 1.38 LSB | 0.96 LSB |
-| Largest code error of the brightest row and eleven dark rows stepped by 0.4 mV, rows after rows, held lock code, reltol 1e-4 (column_steps) | 1.0 LSB at tt, 1.5 LSB at ff | 1.50 LSB (code 58, scratch run) | not run in CI | 2.09 LSB (code 74, scratch run) |
+| Largest code error of the brightest row and eleven dark rows stepped by 0.4 mV, rows after rows, held lock code, reltol 1e-4 (column_steps) | 1.0 LSB at tt, 1.5 LSB at ff | 1.50 LSB (code 58) | not run in CI | 2.09 LSB (code 74) |
 | Column power (column) | 11 uW at tt (stretch 7 uW) | 12.33 uW | 10.29 uW (not the row's corner) | 16.36 uW (not the row's corner) |
 | Trials to lock (column) | 40 | 8 (code 56) | 10 (code 64) | 10 (code 76) |
 | Dither after lock (column) | 1 code | not measured: seven trials after lock, eight needed | same | same |
@@ -69,11 +70,14 @@ lies between the two codes.
 The column calibrates and converts at tt_1v20_27c, ss_1v08_0c and ff_1v32_70c. At the crossings of
 supply and temperature a gain of 2 lies between codes 16 and 111 in ten of twelve cases. At slow process
 and 1.32 V the DTC's upper codes run past the cycle, because the DTC's delay grows with the supply while
-the OTA's does not (doc/notes/calibration-range.md). The vcmi hold takes its current from a PMOS line of
-its own, so transfer 0 amplifies near the input common mode of the residue cycles: at ff_1v32_70c the
-end-row bench at reltol 1e-4 reads 0.95 LSB (darkest row 7.55 LSB read as 8, brightest -0.19 LSB), where
-the cells with the resistor-fed hold gave 1.44 LSB (doc/notes/transfer0-gain.md). At reltol 3e-4 the
-sixteen rows scatter by up to 0.8 LSB of numerical error; at tt two rows read +1.20 and +1.25 LSB. The
+the OTA's does not (doc/notes/calibration-range.md). The stepped-row bench, which holds the
+code where calibration settles and converts rows that follow rows at reltol 1e-4, reads 1.50 LSB at
+tt_1v20_27c and 2.09 LSB at ff_1v32_70c: the dark end's transitions come 1.05 and about 1.5 LSB early,
+because vcmi rises 0.15 to 0.72 mV between the two sampling edges as the hold current follows vbn and
+vbp, an offset of x, and because transfer 0 settles less than the residue cycles (its DTC ramp ends
+1.4 to 2.1 ns early after the window's rest). These misses are the circuit's, not numerical scatter;
+the column run's reltol 3e-4 adds up to 0.8 LSB of numerical error on single rows besides
+(doc/notes/vcmi-hold-drift.md). The
 DTC still grows with the supply, so at tt the lock code falls from about 72 at 1.08 V to about 35 at
 1.32 V (0 C). In the front-end bench vbn is 0.70, 0.20 and 0.76 mV from its quiet level at the start
 of transfer 0 and the transfer-0 gain at the DTC's reset code is 1.014, 1.010 and 0.997. The phase
@@ -192,7 +196,7 @@ reaches the DTC through dac_bridges and the DTC's own input inverters.
 | Bench | Deck | Runs in CI | CPU in the CI run | Prints |
 |---|---|---|---|---|
 | column | `benches/column.sp`, `scripts/column_post.py` | 3 corners | 50 min (tt), 50 min (ss), 53 min (ff) | code_NN, max_error_lsb, power_uw, power_1v2_uw, sink_power_3v3_uw, lock_trials, lock_code |
-| column_steps | `benches/column_steps.sp`, `scripts/column_steps_post.py` | tt_1v20_27c, ff_1v32_70c | about 28 min a corner in a scratch run (reltol 1e-4, 1 ns steps) | max_error_lsb, held_code, vcmi_step_mv |
+| column_steps | `benches/column_steps.sp`, `scripts/column_steps_post.py` | tt_1v20_27c, ff_1v32_70c | 28 min a corner (reltol 1e-4, 1 ns steps) | max_error_lsb, held_code, vcmi_step_mv |
 | calrange | `benches/calrange.sp`, `scripts/calrange_post.py` | 3 corners at the four crossings of 1.08 and 1.32 V with 0 and 70 C | 4.5 to 5.4 min | gain_margin_top_mv, gain_margin_bottom_mv |
 | frontend | `benches/frontend.sp` | 3 corners | 4.3 to 4.6 min each (reltol 1e-4) | t0_error_mv, t0_gain, droop and vbn figures |
 | calcomp | `benches/calcomp.sp` | 20 samples at 3 corners | 14 to 40 s a sample | offset_mv (worst of the stored inputs 0 and +/-95 mV), decision_ns |

@@ -24,12 +24,17 @@ copy at tt_1v20_27c gave no step (-0.03 mV) and an offset of x of -0.04 mV, agai
 units; twelve units instead of eight (hold level near the replica's) gave -1.20 mV, so the level
 alone did not make that offset.
 
-## Fix
-In the window the line's bias unit and the replica load take their gates from vbn and vbp as they
-were when the window opened: a minimum NMOS switch on holdb samples vbn onto 100 fF of MIM (xhs_s,
-xhs_c), and a minimum PMOS switch on hold samples vbp onto another 100 fF (xrp_s, xrp_c), so the
-hold current no longer drifts in the window. The eight units and twelve diodes stay, and so does the
-power: 1.6 uA in the window.
+## Fix, tried and not taken
+In the window the line's bias unit and the replica load took their gates from vbn and vbp as they
+were when the window opened: a minimum NMOS switch on holdb sampled vbn onto 100 fF of MIM, and a
+minimum PMOS switch on hold sampled vbp onto another 100 fF, so the hold current no longer drifted in
+the window; the eight units and twelve diodes stayed, and so did the power. In the scratch runs below
+it held. The clean-clone CI run of 54a522e, whose netlist lists the same devices in another order,
+stopped with 'timestep too small' at the end of the CDS window, where the sample switches close, in
+two benches: column_steps at tt_1v20_27c (33.9 us, the ninth row) and frontend at ss_1v08_0c (6.2 us);
+ngspice named node vcm. That run's column_steps at ff_1v32_70c read 1.60 LSB (1.73 in the scratch run)
+and its frontend 0.024 mV at tt_1v20_27c and 0.023 mV at ff_1v32_70c. The OTA went back to the cells of
+8f2f224, so the hold still follows vbn and vbp, and the rows stay as measured above.
 
 ## Attempts, stepped-row bench (scratch runs)
 | Cells | tt_1v20_27c | ff_1v32_70c | vcmi step, tt / ff |
@@ -40,8 +45,8 @@ power: 1.6 uA in the window.
 | 3. and twelve units on twelve diodes (2.4 uA) | 1.21 LSB | 1.31 LSB | up to 0.17 / 0.09 mV |
 | 4. eight units on eight diodes, hold at the replica's level | 1.23 LSB | 1.33 LSB | up to 0.17 / 0.07 mV |
 
-The second is taken. The third draws 0.8 uA more in the window. The fourth draws the same as the
-second and met the ff row, but at ss_1v08_0c it lowered transfer 0's gain: the stepped-row bench at
+The second was the one put to CI. The third draws 0.8 uA more in the window. The fourth draws the same
+as the second and met the ff row, but at ss_1v08_0c it lowered transfer 0's gain: the stepped-row bench at
 code 64 read 1.94 LSB (1.52 on the cells of 8f2f224) and the column run (reltol 3e-4) 2.00 LSB, its
 brightest row 237.50 LSB reading 235, where that row had held at 1.38 LSB; the front-end copy gave
 an offset of x of +3.0 mV there. Calibration at reltol 1e-4 with the fourth settled at 58, then 57,
@@ -53,10 +58,10 @@ oxide, about 30 nA at 70 C); with a thick-oxide capacitor the DTC's delay at the
 so far that the conversion at ff_1v32_70c saturated, and the lock code of that DTC was not found.
 
 ## What is still open
-With the taken cells the dark-end transitions still come early (8 to 9 at 8.30 LSB at tt_1v20_27c,
-at 7.70 LSB at ff_1v32_70c) and the bright end reads at or below its code, so the conversion's gain
-is about 0.3 to 0.4 % low and x keeps an offset at ff: transfer 0 settles less than the residue cycles
-that calibration measures. Two parts were seen in scratch runs with the fourth cells:
+The vcmi step and the offset of x it makes stay in the cells as they are. Even with the sampled hold
+bias the dark-end transitions came early (8 to 9 at 8.30 LSB at tt_1v20_27c, at 7.70 LSB at
+ff_1v32_70c) and the bright end read at or below its code, so the conversion's gain is about 0.3 to
+0.4 % low besides: transfer 0 settles less than the residue cycles that calibration measures. Two parts were seen in scratch runs with the fourth cells:
 transfer 0's DTC ramp ends 1.7 ns (tt_1v20_27c) and 1.4 to 1.8 ns (ff_1v32_70c) before those of the
 next cycles, since the DTC's filtered bias sits 0.3 to 0.45 mV higher after the window's rest (about
 0.25 % of gain), and vbn is 2.6 to 2.8 mV lower at the start of transfer 0 than at the start of
