@@ -26,9 +26,8 @@ signoff/allset.toml`, SIGNOFF OPEN, exit 0, 56 minutes on 8 cores, 306 CPU-minut
 `time`), and the twelve-crossing table from the same run; a second clean-clone run, of 4ad3f66,
 printed the same figures in 41 minutes and 234 CPU-minutes. The stepped-row row and the front-end
 row come from a clean-clone run of f5c80d8 (the same cells; the decks gained the held-code inputs and
-the stepped-row bench), whose stepped-row and front-end benches had finished when this was written
-(the front-end figures equal those of 9a2f99f); its verdict and the other figures of that run are not
-in this text. Each is a schematic figure (transistors with estimated wire loads), because no layout is
+the stepped-row bench), which ended SIGNOFF OPEN in 49 minutes and 310 CPU-minutes; its column and front-end figures equal
+those of 9a2f99f. Each is a schematic figure (transistors with estimated wire loads), because no layout is
 drawn yet. Every row not met, not measured or not built is listed in `signoff/pending`.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_0c | ff_1v32_70c |
